@@ -4,29 +4,28 @@ CONFIG := signoff/dulfe.toml
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim enc test pytest signoff nodeset layout lvs model help
+.PHONY: sim enc test pytest signoff deps crossings layout lvs model help
 
 help:
 	@echo "make sim CORNER=tt|slow|fast   channel at 0.5, 5 and 50 fC: peak, peaking time, baseline, gain"
-	@echo "make enc CORNER=tt|slow|fast   ENC in electrons rms (an estimate from .noise), with each block's share"
+	@echo "make enc CORNER=tt|slow|fast   ENC in electrons rms (an estimate from .noise) at -40, 27 and 85 C, with shares"
 	@echo "make test                      pytest, then signoff run on every configuration in signoff/"
 
 # The channel bench through the sign-off tool's single-bench runner, at one corner.
-sim:
+sim: deps
 	@status=0; signoff sim $(CONFIG) channel --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/show.py channel $(CORNER) || status=1; exit $$status
 
-enc:
+enc: deps
 	@status=0; signoff sim $(CONFIG) noise --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/show.py noise $(CORNER) || status=1; exit $$status
 
-# Refreshes benches/nodeset_*.inc (generated; first guesses for the DC iteration) from the
-# channel's operating point at tt, after a circuit change.
-nodeset:
-	signoff sim $(CONFIG) nodeset --corner tt
-	$(PYTHON) tools/nodeset.py build/signoff/dulfe.sim.nodeset/spec/nodeset/tt/state.raw
+# Python packages the measurement code and its tests import, installed where missing.
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy pytest
+	@for tool in signoff ngspice; do command -v $$tool >/dev/null || { echo "ERROR: $$tool is not on PATH"; exit 1; }; done
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -39,3 +38,11 @@ layout lvs:
 
 model:
 	@echo "model: the SystemVerilog model (model/dulfe.sv, tools/fit_model.py) is not built yet; see signoff/pending"; exit 1
+
+# The crossings of the specification's ranges, each bench once, outside CI (benches/crossings.toml).
+# Rows with temperatures run at both ends; the tail rows with two mismatch samples (the fewest signoff takes). Logs under build/signoff/crossings.
+CROSSINGS := x_slow_cold,x_fast_hot_low,x_ss_bcs,x_ff_wcs
+crossings: deps
+	@status=0; for bench in pulse csa_loop loops enable tail; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j 4 \
+	    --out build/signoff/crossings/$$bench || status=1; done; exit $$status

@@ -1,23 +1,18 @@
 * dulfe channel: 0.5, 5 and 50 fC in one run, 5 pF / 100 pA detector (make sim)
 * Prints, per charge: peak (mV above baseline), tpeak (us from the charge's arrival),
 * baseline (V) and gain_mv_fc. Fails unless CSAOUT and OUT both rise (DR1, DR2).
-* DC point: from the first guess in nodeset_channel.inc (why: tools/nodeset.py); where it
-* still fails, OUT is not at VBL and the check below prints the figures as failed.
+* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
 .param ileak=100p
 .include detector.sp
-.include nodeset_channel.inc
-ven en_drv 0 {vdd}
+xdut in out en iref vdd vss dulfe
+.include wake.inc
 * each charge: 20 ns flat with 5 ns edges, area I*25 ns, out of IN
 iq1 in 0 pulse(0 {0.5f/25n} 5u 5n 5n 20n 1)
 iq2 in 0 pulse(0 {5f/25n} 85u 5n 5n 20n 1)
 iq3 in 0 pulse(0 {50f/25n} 165u 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
-op
-let vbl_op = v(xdut.vbl)
-let out_op = v(out)
-if abs(out_op - vbl_op) > 0.05
-  echo "operating point check failed: OUT $&out_op V is not at its baseline VBL $&vbl_op V (latched or unsettled loop)"
+if $op_good = 0
   echo "gain_mv_fc = failed"
   echo "gain_mv_fc = failed"
   echo "gain_mv_fc = failed"

@@ -1,5 +1,5 @@
 * dulfe bench fixture: supplies, reference, enable, detector and load around the channel.
-* Included by the benches; the detector model is the bench's, not the IP's.
+* Included by the benches, which add the channel as xdut; the detector model is the bench's.
 * Polarity: the leakage and the signal charge are both conventional current OUT of IN.
 .include ../spice/dulfe.sp
 
@@ -7,12 +7,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * the reference current, 5 uA sunk by the bench from IREF
 iref iref 0 5u
-* enable through 1 kohm (the deck sets ven: static high, or a 1 ns edge)
+* enable through 1 kohm (ven: benches/wake.inc, or the enable bench's edge)
 ren en_drv en 1k
 * detector: 5 pF, its leakage {ileak}, and the charge pulses that each deck adds (iq*)
 cdet in 0 5p
 ileak in 0 {ileak}
 * output load: column bus and the later peak-detect input
 cload out 0 2p
-
-xdut in out en iref vdd vss dulfe

@@ -7,6 +7,7 @@
 * move by less than 1 mV over its last 2 ms (else settled = 0).
 .param ileak=10p
 .include detector.sp
+xdut in out en iref vdd vss dulfe
 ven en_drv 0 pulse(0 {vdd} 10u 1n 1n 1 2)
 .save v(out) v(in) v(vdd) i(vdd) v(xdut.vbl)
 .control

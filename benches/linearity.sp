@@ -1,12 +1,11 @@
 * dulfe linearity: seven charges 0.5, 1, 2, 5, 10, 20, 50 fC, 60 us apart, rising order.
 * Each peak is taken above the baseline just before its charge; tools/inl.py fits the
 * best straight line through the seven (Q, peak) points (post step).
-* DC point: from the first guess in nodeset_channel.inc (why: tools/nodeset.py); where it
-* still fails, OUT is not at VBL and the check below prints the figures as failed.
+* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
 .param ileak=100p
 .include detector.sp
-.include nodeset_channel.inc
-ven en_drv 0 {vdd}
+xdut in out en iref vdd vss dulfe
+.include wake.inc
 iq1 in 0 pulse(0 {0.5f/25n} 5u 5n 5n 20n 1)
 iq2 in 0 pulse(0 {1f/25n} 65u 5n 5n 20n 1)
 iq3 in 0 pulse(0 {2f/25n} 125u 5n 5n 20n 1)
@@ -16,11 +15,7 @@ iq6 in 0 pulse(0 {20f/25n} 305u 5n 5n 20n 1)
 iq7 in 0 pulse(0 {50f/25n} 365u 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
-op
-let vbl_op = v(xdut.vbl)
-let out_op = v(out)
-if abs(out_op - vbl_op) > 0.05
-  echo "operating point check failed: OUT $&out_op V is not at its baseline VBL $&vbl_op V"
+if $op_good = 0
   quit
 end
 tran 10n 405u 0 100n

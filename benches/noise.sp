@@ -3,19 +3,15 @@
 * electron. tools/enc.py integrates the spectrum (post step) and adds the 100 pA leakage's
 * shot noise 2qI through the same transimpedance. ENC is an estimate from .noise.
 * The sparse solver is kept (KLU breaks .noise).
-* DC point: from the first guess in nodeset_channel.inc (why: tools/nodeset.py); where it
-* still fails, OUT is not at VBL and the check below prints the figures as failed.
+* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
 .param ileak=100p
 .include detector.sp
-.include nodeset_channel.inc
-ven en_drv 0 {vdd}
+xdut in out en iref vdd vss dulfe
+.include wake.inc
 iq in 0 dc 0 ac 1 pulse(0 {1f/25n} 5u 5n 5n 20n 1)
 .control
-op
-let vbl_op = v(xdut.vbl)
-let out_op = v(out)
-if abs(out_op - vbl_op) > 0.05
-  echo "operating point check failed: OUT $&out_op V is not at its baseline VBL $&vbl_op V"
+if $op_good = 0
+  echo "ERROR: no operating point, no noise figure"
   quit
 end
 tran 10n 45u 0 100n

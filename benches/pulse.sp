@@ -1,19 +1,14 @@
 * dulfe pulse: one 5 fC charge, 5 pF / 100 pA detector: charge gain and peaking time.
 * Fails unless CSAOUT and OUT both rise (DR1, DR2).
-* DC point: from the first guess in nodeset_channel.inc (why: tools/nodeset.py); where it
-* still fails, OUT is not at VBL and the check below prints the figures as failed.
+* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
 .param ileak=100p qfc=5
 .include detector.sp
-.include nodeset_channel.inc
-ven en_drv 0 {vdd}
+xdut in out en iref vdd vss dulfe
+.include wake.inc
 iq in 0 pulse(0 {qfc*1f/25n} 5u 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
-op
-let vbl_op = v(xdut.vbl)
-let out_op = v(out)
-if abs(out_op - vbl_op) > 0.05
-  echo "operating point check failed: OUT $&out_op V is not at its baseline VBL $&vbl_op V"
+if $op_good = 0
   echo "gain_mv_fc = failed"
   echo "tpeak_us = failed"
   quit

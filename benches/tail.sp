@@ -1,20 +1,15 @@
 * dulfe tail: one 50 fC charge watched for 60 us: undershoot below the baseline and
 * the residue 30 us after the charge, both as magnitudes in % of the 1 V full scale.
 * Run under mismatch by the rows' samples (the seed is signoff's, never the deck's).
-* DC point: from the first guess in nodeset_channel.inc (why: tools/nodeset.py); where it
-* still fails, OUT is not at VBL and the check below prints the figures as failed.
+* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
 .param ileak=100p
 .include detector.sp
-.include nodeset_channel.inc
-ven en_drv 0 {vdd}
+xdut in out en iref vdd vss dulfe
+.include wake.inc
 iq in 0 pulse(0 {50f/25n} 5u 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
-op
-let vbl_op = v(xdut.vbl)
-let out_op = v(out)
-if abs(out_op - vbl_op) > 0.05
-  echo "operating point check failed: OUT $&out_op V is not at its baseline VBL $&vbl_op V"
+if $op_good = 0
   echo "undershoot_pct_fs = failed"
   echo "residue_30us_pct_fs = failed"
   quit

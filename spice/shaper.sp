@@ -1,15 +1,12 @@
-* shaper: ICON shaper, wiring only (shaper_core + three shaper_amp).
-* SUM1: virtual ground receiving N x detector current (into SUM1);
-* OUT: shaped pulse, positive-going from VBL.
-* The leaves (spice/shaper_core.sp, spice/shaper_amp.sp) come with the cells'
-* netlist that the sign-off supplies; this file holds the wiring only.
+* shaper: ICON shaper core and its three amplifiers, wiring only
 .subckt shaper SUM1 OUT VBL IBA1 IBA2 IBA3 IBICON VDD VSS
+* CORE AND AMPLIFIERS
 xcore SUM1 SUM2 SUM3 V1 V2 OUT VBL VSR IBICON VDD VSS shaper_core
-* A1: feedback factor about 0.35 (Cz on SUM1): small Miller cap
+* A1: feedback factor 0.35, small Miller cap
 xa1 SUM1 VSR V1  IBA1 VDD VSS shaper_amp ccw=14u
 xa2 SUM2 VBL V2  IBA2 VDD VSS shaper_amp ccw=24u
 xa3 SUM3 VBL OUT IBA3 VDD VSS shaper_amp ccw=24u
-* wire-load estimates (not devices of the IP): about 0.1 fF/um of route
+* WIRE LOADS (estimates, about 0.1 fF/um)
 cw_sum1 SUM1 VSS 20f
 cw_sum2 SUM2 VSS 15f
 cw_sum3 SUM3 VSS 15f

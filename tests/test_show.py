@@ -35,7 +35,32 @@ def test_missing_figure_or_log_fails(tmp_path, capsys):
     except ValueError as error:
         assert "tpeak_us_q5" in str(error)
     try:
-        show.logs("channel", "tt", tmp_path)
+        show.folders("channel", "tt", tmp_path)
+        raise AssertionError("a missing run folder passed")
+    except ValueError as error:
+        assert "no run folder" in str(error)
+    (tmp_path / "empty").mkdir()
+    try:
+        show.logs(tmp_path / "empty")
         raise AssertionError("a missing log passed")
     except ValueError as error:
         assert "no run log" in str(error)
+
+
+def test_noise_runs_per_temperature_coldest_first(tmp_path):
+    base = tmp_path / "dulfe.sim.noise" / "spec" / "noise"
+    for name in ("fast_temp_85", "fast_temp_-40", "fast_temp_27", "tt_temp_-40"):
+        (base / name).mkdir(parents=True)
+    names = [folder.name for folder in show.folders("noise", "fast", tmp_path)]
+    assert names == ["fast_temp_-40", "fast_temp_27", "fast_temp_85"]
+    assert show.temperature(base / "fast_temp_-40") == -40 and show.temperature(base / "fast") is None
+
+
+def test_noise_lines_need_enc():
+    lines = show.noise(show.figures("enc_e = 2.5e+02\nenc_bias_e = 1.2e+02\n"), "tt, 27 C")
+    assert "250 electrons" in lines[0] and "bias" in lines[1]
+    try:
+        show.noise(show.figures("enc_bias_e = 1.2e+02\n"), "tt, 27 C")
+        raise AssertionError("a run without enc_e passed")
+    except ValueError as error:
+        assert "no enc_e" in str(error)

@@ -1,0 +1,105 @@
+* dulfe bench operating point: Newton's point, from ngspice's own start or from the wake-up
+* Included by every bench of the whole channel after detector.sp, with the channel as xdut.
+* Pass 0: Newton from ngspice's own start, EN high. If that point fails its check,
+* pass 1: the EN-low operating point, EN rising at 10 us, 16 ms of wake-up; the
+* state at its end becomes .nodeset values (alterparam, then reset: same corner,
+* temperature, leakage and mismatch sample), and Newton's point is taken from that guess.
+* Only the node names are committed, never a value. $op_good = 1 only with OUT within
+* 20 mV of VBL and V1 inside ICONf1's range; the benches print their figures as failed
+* otherwise. A bench that loops over leakages wraps this block in its foreach.
+
+.param en0=1 guess=0
+.param g_out=0 g_in=0 g_csaout=0 g_outhi=0 g_sum1=0 g_vgf=0 g_vbl=0
+.param g_v1=0 g_v2=0 g_sum2=0 g_sum3=0 g_vh=0 g_vr1=0 g_vsr=0
+
+* ENABLE: high throughout (en0 = 1), or low until 10 us (en0 = 0, the wake-up)
+ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} 10.001u {vdd})
+
+.if (guess == 1)
+.nodeset v(out)={g_out} v(in)={g_in} v(xdut.csaout)={g_csaout} v(xdut.outhi)={g_outhi}
+.nodeset v(xdut.sum1)={g_sum1} v(xdut.vgf)={g_vgf} v(xdut.vbl)={g_vbl}
+.nodeset v(xdut.xshaper.v1)={g_v1} v(xdut.xshaper.v2)={g_v2}
+.nodeset v(xdut.xshaper.sum2)={g_sum2} v(xdut.xshaper.sum3)={g_sum3}
+.nodeset v(xdut.xblh.vh)={g_vh} v(xdut.xshaper.xcore.vr1)={g_vr1} v(xdut.xshaper.vsr)={g_vsr}
+.endif
+
+.save v(out) v(in) v(xdut.csaout) v(xdut.outhi) v(xdut.sum1) v(xdut.vgf) v(xdut.vbl)
+.save v(xdut.xshaper.v1) v(xdut.xshaper.v2) v(xdut.xshaper.sum2) v(xdut.xshaper.sum3)
+.save v(xdut.xblh.vh) v(xdut.xshaper.xcore.vr1) v(xdut.xshaper.vsr)
+
+.control
+* no transient fallback: a failed Newton point lands far from VBL (traps.md)
+optran 1 1 1 1e-15 1e-13 0
+let op_ok = 0
+foreach pass 0 1
+  if op_ok = 0
+    if $pass = 1
+      * WAKE-UP FROM EN LOW
+      alterparam en0 = 0
+      alterparam guess = 0
+      reset
+      op
+      tran 5u 16m 0 20u
+      let nlast = length(time) - 1
+      let w = v(out)[nlast]
+      alterparam g_out = $&w
+      let w = v(in)[nlast]
+      alterparam g_in = $&w
+      let w = v(xdut.csaout)[nlast]
+      alterparam g_csaout = $&w
+      let w = v(xdut.outhi)[nlast]
+      alterparam g_outhi = $&w
+      let w = v(xdut.sum1)[nlast]
+      alterparam g_sum1 = $&w
+      let w = v(xdut.vgf)[nlast]
+      alterparam g_vgf = $&w
+      let w = v(xdut.vbl)[nlast]
+      alterparam g_vbl = $&w
+      let w = v(xdut.xshaper.v1)[nlast]
+      alterparam g_v1 = $&w
+      let w = v(xdut.xshaper.v2)[nlast]
+      alterparam g_v2 = $&w
+      let w = v(xdut.xshaper.sum2)[nlast]
+      alterparam g_sum2 = $&w
+      let w = v(xdut.xshaper.sum3)[nlast]
+      alterparam g_sum3 = $&w
+      let w = v(xdut.xblh.vh)[nlast]
+      alterparam g_vh = $&w
+      let w = v(xdut.xshaper.xcore.vr1)[nlast]
+      alterparam g_vr1 = $&w
+      let w = v(xdut.xshaper.vsr)[nlast]
+      alterparam g_vsr = $&w
+      let wake_out_mv = (v(out)[nlast] - v(xdut.vbl)[nlast]) * 1000
+      print wake_out_mv
+      alterparam guess = 1
+    else
+      alterparam guess = 0
+    end
+    * NEWTON'S POINT, EN HIGH
+    alterparam en0 = 1
+    reset
+    op
+    let op_out_mv = (v(out) - v(xdut.vbl)) * 1000
+    let op_v1_mv = (v(xdut.xshaper.v1) - v(xdut.xshaper.xcore.vr1)) * 1000
+    echo "operating point from pass $pass:"
+    print op_out_mv op_v1_mv
+    let op_ok = 1
+    if v(xdut.vbl) < 0.5
+      echo "operating point check failed: VBL is not up (no DC solution)"
+      let op_ok = 0
+    end
+    if abs(op_out_mv) > 20
+      echo "operating point check failed: OUT $&op_out_mv mV from VBL"
+      let op_ok = 0
+    end
+    if op_v1_mv > 15 | op_v1_mv < -100
+      echo "operating point check failed: V1 $&op_v1_mv mV from VR1, outside ICONf1's range"
+      let op_ok = 0
+    end
+  end
+end
+set op_good = 0
+if op_ok = 1
+  set op_good = 1
+end
+.endc
