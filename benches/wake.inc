@@ -6,7 +6,9 @@
 * temperature, leakage and mismatch sample), and Newton's point is taken from that guess.
 * Only the node names are committed, never a value. $op_good = 1 only with OUT within
 * 20 mV of VBL and V1 inside ICONf1's range; the benches print their figures as failed
-* otherwise. A bench that loops over leakages wraps this block in its foreach.
+* otherwise. A bench that loops over leakages wraps this block in its foreach. A bench may
+* set wake_stop (the wake-up's length) and wake_only (no pass 0) before it; $low_plot and
+* $wake_plot then name the EN-low point and the wake-up transient.
 
 .param en0=1 guess=0
 .param g_out=0 g_in=0 g_csaout=0 g_outhi=0 g_sum1=0 g_vgf=0 g_vbl=0
@@ -31,15 +33,25 @@ ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} 10.001u {vdd})
 * no transient fallback: a failed Newton point lands far from VBL (traps.md)
 optran 1 1 1 1e-15 1e-13 0
 let op_ok = 0
+set wake_t = 16m
+if $?wake_stop
+  set wake_t = $wake_stop
+end
+set first_pass = 0
+if $?wake_only
+  set first_pass = 1
+end
 foreach pass 0 1
-  if op_ok = 0
+  if op_ok = 0 & $pass >= $first_pass
     if $pass = 1
       * WAKE-UP FROM EN LOW
       alterparam en0 = 0
       alterparam guess = 0
       reset
       op
-      tran 5u 16m 0 20u
+      set low_plot = $curplot
+      tran 5u $wake_t 0 20u
+      set wake_plot = $curplot
       let nlast = length(time) - 1
       let w = v(out)[nlast]
       alterparam g_out = $&w
