@@ -83,3 +83,55 @@ def test_bad_numbers_fail():
         enc.integrate([0, 2, 1], [1, 1, 1])  # frequencies out of order
     with pytest.raises(ValueError):
         enc.integrate([0, 1], [1, float("nan")])
+
+
+def test_device_names():
+    assert enc.device_name("onoise_n.xdut.xbias.xmn0.nsg13_hv_nmos", "xdut") == "xbias.xmn0"
+    assert enc.device_name("onoise_n.xdut.xshaper.xcore.xr1.nr1", "xdut") == "xshaper.xcore.xr1"
+    assert enc.device_name("onoise_ren", "xdut") == "ren"  # a bench device, no path
+    for bad in ("ren", "onoise_", "onoise_n..xm1"):
+        with pytest.raises(ValueError):
+            enc.device_name(bad, "xdut")
+
+
+def test_largest_devices_known_answer():
+    vectors = rawfile.read(CASES / "noise_devices.ascii")
+    rows = enc.largest_devices(vectors, peak_v=0.02, charge_fc=1.0, top="xdut", count=3)
+    # xcsa.xm1: 4e-8 V/rtHz over 1 MHz is 4e-5 V rms, 12.483 electrons at 20 mV/fC; ranked by size.
+    assert [row[0] for row in rows] == ["xcsa.xm1", "xbias.xmn0", "xshaper.xcore.xr1"]
+    assert rows[0][1] == pytest.approx(4e-5 / 0.02 * ELECTRONS_PER_FC, rel=1e-9)
+    assert rows[1][1] == pytest.approx(3e-5 / 0.02 * ELECTRONS_PER_FC, rel=1e-9)
+    assert rows[1][2] == pytest.approx(2e-5 / 0.02 * ELECTRONS_PER_FC, rel=1e-9)  # its flicker part
+    assert rows[0][2] == 0.0  # no flicker vector
+    # Half the gain doubles every share: a swapped ratio or a factor of 2 fails.
+    assert enc.largest_devices(vectors, 0.04, 1.0, "xdut", 1)[0][1] == pytest.approx(rows[0][1] / 2, rel=1e-9)
+
+
+def test_largest_devices_in_both_orders():
+    vectors = rawfile.read(CASES / "noise_devices.ascii")
+    a = "onoise_n.xdut.xcsa.xm1.nsg13_hv_nmos"
+    b = "onoise_n.xdut.xbias.xmn0.nsg13_hv_nmos"
+    reordered = dict(reversed(list(vectors.items())))
+    assert [r[0] for r in enc.largest_devices(reordered, 0.02, 1.0, "xdut", 2)] == ["xcsa.xm1", "xbias.xmn0"]
+    swapped = dict(vectors)
+    swapped[a], swapped[b] = vectors[b], vectors[a]  # now xmn0 is the larger
+    assert [r[0] for r in enc.largest_devices(swapped, 0.02, 1.0, "xdut", 2)] == ["xbias.xmn0", "xcsa.xm1"]
+
+
+def test_largest_devices_needs_device_vectors():
+    vectors = rawfile.read(CASES / "noise_devices.ascii")
+    bare = {k: v for k, v in vectors.items() if not k.startswith("onoise_") or k == "onoise_spectrum"}
+    with pytest.raises(ValueError):
+        enc.largest_devices(bare, 0.02, 1.0, "xdut")
+    with pytest.raises(ValueError):
+        enc.largest_devices(vectors, 0.02, 1.0, "xdut", count=0)
+
+
+def test_main_prints_largest_devices(capsys):
+    code = enc.main(["--raw", str(CASES / "noise_devices.ascii"), "--peak-v", "0.02", "--charge-fc", "1", "--devices", "2"])
+    out = capsys.readouterr().out
+    assert code == 0
+    lines = [line for line in out.splitlines() if line.strip().startswith("device ")]
+    assert len(lines) == 2
+    assert lines[0].split()[2] == "xcsa.xm1" and float(lines[0].split()[3]) == pytest.approx(12.48, rel=1e-3)
+    assert lines[1].split()[2] == "xbias.xmn0"

@@ -12,7 +12,8 @@ noise1 plot, grouped by the instance under the channel).
 
 Usage (the noise bench's post step):
     python3 tools/enc.py --raw noise1.raw --peak-v PEAK --charge-fc Q --leak-a I [--top xdut]
-prints enc_e = N, and enc_<block>_e = N for each block.
+prints enc_e = N, enc_<block>_e = N for each block, and the largest devices'
+shares in electrons (with their flicker part), one a line, largest first.
 """
 
 import argparse
@@ -100,6 +101,51 @@ def shares(vectors, peak_v, charge_fc, top):
             for block, parts in sorted(groups.items())}
 
 
+def device_name(name, top):
+    """The device's path under the channel: onoise_n.xdut.xbias.xmn0.nsg13_hv_nmos -> xbias.xmn0.
+
+    The kit's MOS and rppd are subcircuits around one model instance (a last element that starts
+    with 'n'); that element is dropped, so the name is the instance in the project's netlist.
+    """
+    if not name.startswith("onoise_") or name == "onoise_":
+        raise ValueError(f"{name!r} is not a device vector (onoise_<type>.<path> or onoise_<name>)")
+    rest = name[len("onoise_"):]
+    parts = rest.split(".")[1:] if "." in rest else [rest]  # a bench device has no path
+    if not all(parts):
+        raise ValueError(f"{name!r} has an empty element in its path")
+    if top in parts:
+        parts = parts[parts.index(top) + 1:]
+    if len(parts) > 1 and parts[-1].startswith("n"):
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
+def largest_devices(vectors, peak_v, charge_fc, top, count=5):
+    """[(device, ENC e-, flicker part e-)] of the count largest devices, largest first.
+
+    A device's share is the integral of its own total density; its flicker part is the integral of
+    its NAME_flicker vector (zero when it has none).
+    """
+    if count < 1:
+        raise ValueError(f"count {count} must be one or more")
+    freq = vectors["frequency"]
+    scale = electrons_per_volt(peak_v, charge_fc)
+    rows = {}
+    for name, density in device_totals(vectors).items():
+        total = math.sqrt(integrate(freq, np.asarray(density, float) ** 2)) * scale
+        flicker = vectors.get(name + "_flicker")
+        part = 0.0 if flicker is None else math.sqrt(integrate(freq, np.asarray(flicker, float) ** 2)) * scale
+        device = device_name(name, top)
+        if device in rows:  # one instance with two model instances: add them in power
+            old_total, old_part = rows[device]
+            total, part = math.hypot(old_total, total), math.hypot(old_part, part)
+        rows[device] = (total, part)
+    if not rows:
+        raise ValueError("the noise plot holds no device vectors (onoise_<type>.<path>): ngspice writes them in noise1")
+    ranked = sorted(rows.items(), key=lambda item: (-item[1][0], item[0]))
+    return [(device, total, part) for device, (total, part) in ranked[:count]]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--raw", required=True, help="ASCII raw file of the noise1 plot")
@@ -107,6 +153,7 @@ def main(argv=None):
     parser.add_argument("--charge-fc", type=float, required=True, help="the test charge, fC")
     parser.add_argument("--leak-a", type=float, default=0.0, help="detector leakage whose shot noise is added, A")
     parser.add_argument("--top", default="xdut", help="the channel's instance name in the bench")
+    parser.add_argument("--devices", type=int, default=5, help="how many of the largest devices to print")
     args = parser.parse_args(argv)
     try:
         vectors = rawfile.read(args.raw)
@@ -116,6 +163,7 @@ def main(argv=None):
         total = enc(vectors["frequency"], vectors["onoise_spectrum"], args.peak_v, args.charge_fc,
                     vectors["inoise_spectrum"], args.leak_a)
         parts = shares(vectors, args.peak_v, args.charge_fc, args.top)
+        devices = largest_devices(vectors, args.peak_v, args.charge_fc, args.top, args.devices)
         detector = math.sqrt(integrate(vectors["frequency"], shot_density(
             vectors["onoise_spectrum"], vectors["inoise_spectrum"], args.leak_a))) * electrons_per_volt(args.peak_v, args.charge_fc)
     except ValueError as error:
@@ -126,6 +174,9 @@ def main(argv=None):
     print(f"enc_detector_shot_e = {detector:.6g}")
     for block, value in parts.items():
         print(f"enc_{re.sub(r'[^A-Za-z0-9]', '_', block)}_e = {value:.6g}")
+    print(f"largest devices (electrons rms, of which flicker), at the run's corner:")
+    for rank, (device, value, part) in enumerate(devices, 1):
+        print(f"  device {rank}: {device} {value:.4g} e- (flicker {part:.4g} e-)")
     return 0
 
 
