@@ -86,6 +86,7 @@ xmnl5 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 5
 xmnl6 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 6
 xmnl7 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 7
 xmnl8 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 8
+xmkeep IBCSA nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1   ; UN 15.6 nA always on from IBCSA: keeps the CSA's load-gate filter biased with EN low
 xmg01 VGFR nl g01 VSS sg13_hv_nmos w=2u l=4u ng=1     ; UN series stack 1/16 of the 1 nA sink
 xmg02 g01 nl g02 VSS sg13_hv_nmos w=2u l=4u ng=1     ; 2/16
 xmg03 g02 nl g03 VSS sg13_hv_nmos w=2u l=4u ng=1     ; 3/16
