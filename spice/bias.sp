@@ -12,10 +12,11 @@
 * Always on (EN low too):  VCR (1.10 V reference of the CSAOUT level, sources
 *   and sinks), VGF (replica of one Mf unit on a 1 nA sink, buffered), from three
 *   IREF mirror branches of 1 uA, 1 uA and 125 nA.
-* EN high only:  the IB* sinks (IBCSA 5 uA, the others 1 uA) and VBL (0.90 V).
+* EN high only:  the IB* sinks (IBCSA 5 uA, the others 1 uA).
+* Always on too: VBL (0.90 V, filtered) and a 15.6 nA sink on IBCSA.
 * EN low:  the 1 uA copy that feeds the NMOS bias diode is steered into a dummy
-*   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero), VBL
-*   falls to VSS through its resistor, ENI is low and ENB high.
+*   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero but
+*   IBCSA's 15.6 nA), VBL stays at its level, ENI is low and ENB high.
 *
 * Levels rest on IREF*R: VCR = 1 uA * 1.1 Mohm, VBL = 1 uA * 0.9 Mohm (rppd,
 * +-10% over the kit's corners, +170 ppm/K, unless IREF itself is made as
@@ -154,14 +155,39 @@ xmk6  IBICON ncas kc6 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 xmc7  kc7  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBBLH unit
 xmk7  IBBLH ncas kc7 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 
-* ---- EN-gated branch: VBL = 1 uA * 0.9 Mohm, filtered ------------------------
-xmp2  d2   IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; UP, 1 uA
-xsw3  vbr  ENB  d2  VDD sg13_hv_pmos w=2u l=0.4u ng=1 ; EN high (ENB low): on; EN low: VBL falls to VSS
+* ---- always-on branch D: VBL = 1 uA * 0.9 Mohm, low-passed at 30..300 Hz --
+* VBL sets the level of S2, S3, the BLH and (through VR1) S1: the generator's
+* noise (the IREF diode, xmp2, the rppd) is low-passed by a current-biased NMOS
+* resistor xmrb at Vds = 0 (gate from the replica diode xmrbd at I_rb = 1 nA,
+* 14x weaker: R = 14*UT/I_rb, about 360 Mohm) and C_VBL. Always on, so VBL
+* sits at its enabled value while EN is low and needs no settling at wake-up.
+xmp2  vbr  IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; UP, 1 uA, always on
 xrbl1 vbr  rb1  VSS rppd w=0.5u l=87.7u b=9           ; 3460 sq of the 0.9 Mohm (first half)
 xrbl2 rb1  VSS  VSS rppd w=0.5u l=87.7u b=9           ; second half
-xrf   vbr  VBL  VSS rppd w=0.5u l=96u b=9             ; 1 Mohm filter resistor
-xcf1  VBL  VSS  cap_cmim w=25u l=25u                  ; 0.94 pF unit 1 of the 3.75 pF filter
-xcf2  VBL  VSS  cap_cmim w=25u l=25u                  ; 2: tau = (0.9 + 1) Mohm * 3.75 pF = 7 us (22 kHz corner)
-xcf3  VBL  VSS  cap_cmim w=25u l=25u                  ; 3
-xcf4  VBL  VSS  cap_cmim w=25u l=25u                  ; 4
+xmrbd RB   RB   vbr VSS sg13_hv_nmos w=1u l=10u ng=1  ; replica diode at I_rb, gate of xmrb
+xmrb1 VBL  RB   rbm VSS sg13_hv_nmos w=0.5u l=35u ng=1 ; filter resistor, half 1 (14x weaker than xmrbd in all)
+xmrb2 rbm  RB   vbr VSS sg13_hv_nmos w=0.5u l=35u ng=1 ; half 2
+* I_rb: a UN copy of nl (15.6 nA) into the PMOS diode pb, 16 UP in series on pb
+xmbq  pb   nl   VSS VSS sg13_hv_nmos w=2u l=4u ng=1    ; UN 15.6 nA
+xmbd  pb   pb   VDD VDD sg13_hv_pmos w=2u l=4u ng=1    ; UP diode at 15.6 nA
+xmb01 RB   pb   b01 VDD sg13_hv_pmos w=2u l=4u ng=1    ; UP stack 1/16 -> 1 nA into RB
+xmb02 b01  pb   b02 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 2/16
+xmb03 b02  pb   b03 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 3/16
+xmb04 b03  pb   b04 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 4/16
+xmb05 b04  pb   b05 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 5/16
+xmb06 b05  pb   b06 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 6/16
+xmb07 b06  pb   b07 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 7/16
+xmb08 b07  pb   b08 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 8/16
+xmb09 b08  pb   b09 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 9/16
+xmb10 b09  pb   b10 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 10/16
+xmb11 b10  pb   b11 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 11/16
+xmb12 b11  pb   b12 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 12/16
+xmb13 b12  pb   b13 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 13/16
+xmb14 b13  pb   b14 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 14/16
+xmb15 b14  pb   b15 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 15/16
+xmb16 b15  pb   VDD VDD sg13_hv_pmos w=2u l=4u ng=1    ; 16/16
+xcf1  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 1/4 (0.94 pF)
+xcf2  VBL  VSS  cap_cmim w=25u l=25u                  ; 2/4: 3.75 pF, about 120 Hz with xmrb
+xcf3  VBL  VSS  cap_cmim w=25u l=25u                  ; 3/4
+xcf4  VBL  VSS  cap_cmim w=25u l=25u                  ; 4/4
 .ends bias
