@@ -159,9 +159,28 @@ xmk7  IBBLH ncas kc7 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 * VBL sets the level of S2, S3, the BLH and (through VR1) S1: the generator's
 * noise (the IREF diode, xmp2, the rppd) is low-passed by a current-biased NMOS
 * resistor xmrb at Vds = 0 (gate from the replica diode xmrbd at I_rb = 1 nA,
-* 14x weaker: R = 14*UT/I_rb, about 360 Mohm) and C_VBL. Always on, so VBL
+* 14x weaker: R = 14*UT/I_rb, about 380 Mohm) and C_VBL = 7.5 pF (55 Hz). Always on, so VBL
 * sits at its enabled value while EN is low and needs no settling at wake-up.
-xmp2  vbr  IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; UP, 1 uA, always on
+* xmp2: 1 uA from 16 UP units, 4 in series in each of 4 rows (W/L of one
+* unit, 16x its area): a stack whose 1/f current noise, at the same gm, is
+* 1/16 of one unit's in power. VBL follows OUT from DC up (the BLH holds OUT
+* at VBL), so its noise below the filter counts in full.
+xmp2a1 p2a1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row a, 1/4
+xmp2a2 p2a2 IREF p2a1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2a3 p2a3 IREF p2a2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2a4 vbr IREF p2a3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
+xmp2b1 p2b1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row b, 1/4
+xmp2b2 p2b2 IREF p2b1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2b3 p2b3 IREF p2b2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2b4 vbr IREF p2b3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
+xmp2c1 p2c1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row c, 1/4
+xmp2c2 p2c2 IREF p2c1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2c3 p2c3 IREF p2c2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2c4 vbr IREF p2c3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
+xmp2d1 p2d1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row d, 1/4
+xmp2d2 p2d2 IREF p2d1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2d3 p2d3 IREF p2d2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2d4 vbr IREF p2d3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
 xrbl1 vbr  rb1  VSS rppd w=0.5u l=87.7u b=9           ; 3460 sq of the 0.9 Mohm (first half)
 xrbl2 rb1  VSS  VSS rppd w=0.5u l=87.7u b=9           ; second half
 xmrbd RB   RB   vbr VSS sg13_hv_nmos w=1u l=10u ng=1  ; replica diode at I_rb, gate of xmrb
@@ -186,8 +205,12 @@ xmb13 b12  pb   b13 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 13/16
 xmb14 b13  pb   b14 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 14/16
 xmb15 b14  pb   b15 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 15/16
 xmb16 b15  pb   VDD VDD sg13_hv_pmos w=2u l=4u ng=1    ; 16/16
-xcf1  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 1/4 (0.94 pF)
-xcf2  VBL  VSS  cap_cmim w=25u l=25u                  ; 2/4: 3.75 pF, about 120 Hz with xmrb
-xcf3  VBL  VSS  cap_cmim w=25u l=25u                  ; 3/4
-xcf4  VBL  VSS  cap_cmim w=25u l=25u                  ; 4/4
+xcf1  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 1/8 (0.94 pF)
+xcf2  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 2/8 (0.94 pF)
+xcf3  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 3/8 (0.94 pF)
+xcf4  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 4/8 (0.94 pF)
+xcf5  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 5/8 (0.94 pF)
+xcf6  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 6/8 (0.94 pF)
+xcf7  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 7/8 (0.94 pF)
+xcf8  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 8/8 (0.94 pF)
 .ends bias
