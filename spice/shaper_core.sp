@@ -5,79 +5,101 @@
 *
 * Pole set (all three stages share tau = Req*C):
 *   unit resistor segment: rppd w=0.5u l=377u (about 196 kohm)
-*   class-A ICON: R = 4 segments, 5 M2 units per side, differential output
-*     (sink from side a, source from side b), Iout = 2*IR/5: Req = 2.5*R
+*   ICONs after S1: one-sided (icon_pair), R = 1 segment, 10 M2 units on the
+*     mirrored side, each output unit copies 1/10 of it: Req = 10*R
 *   ICONf1: R = 1 segment, one-sided, 10 M2 units : 1 output unit: Req = 10*R
 *   C = 4 cap_cmim units 17.8u x 17.8u = 1.90 pF
 *   Gains by unit counts: ICONin2/ICONin3 have 3 output units: A2 = A3 = 3;
-*   ICONk has R = 12 segments (3x): k = A3/3 = 1.0.
+*   ICONk has R = 3 segments: k = A3/3 = 1.0.
 *   Impulse response exp(-t/tau)*(1-cos(t/tau)), tp = 1.571 tau,
 *   peak factor 0.2079: gain = (20/C)*9*0.2079 = 19.7 mV per detector fC.
 * Signs: ICONf1..3, ICONin2, ICONk are "+" (resistor-like), ICONin3 is "-"
-* (its input and reference sides swapped), so OUT rises.
+* (it sinks for V2 rising), so OUT rises.
+* One-sided (AR3): each ICON's output conducts in its signal's direction only,
+* from an idle of 25..75 nA: V1 only falls, OUT only rises, V2 rises with a
+* reverse lobe of 4..5%. The idles cancel at each node: on SUM2 ICONf2 (50) +
+* ICONk (25) source what ICONin2 (3 x 25) sinks; on SUM3 ICONf3 (75) what
+* ICONin3 (3 x 25) sinks. Range against the signal before a cell cuts off:
+* idle x Req = 49 mV (V1 up, V2 down for ICONin3), 98 mV (V2 down, ICONf2),
+* 147 mV (OUT down).
 *
 * Ports: SUM1..SUM3 virtual grounds, V1 V2 OUT stage outputs, VBL baseline
 * reference (gate loads), VSR reference of A1 (made here), IBICON 1 uA sunk
 * by the bias block.
 
 * ---------------------------------------------------------------------
-* one ICON pair: two flipped voltage followers X (gate IN) and XR (gate REF)
-* XA/XB: follower sources (the resistor goes between them)
-* DA/DB: gates of the M2 arrays (mirror inputs)
-* ns: fingers of the X current source (0.25 uA each): Ib + I0 per side
-.subckt icon_pair IN REF XA XB DA DB VPB VNB VCN VDD VSS ns=6
-* X current sources Ib + I0 (ns fingers of the 0.25 uA bias unit)
-xsa  XA  VPB VDD VDD sg13_hv_pmos w={2u*ns} l=8u ng={ns}
-xsb  XB  VPB VDD VDD sg13_hv_pmos w={2u*ns} l=8u ng={ns}
+* one one-sided ICON pair: two flipped voltage followers X (gate IN) and XR
+* (gate REF), R between their sources XA/XB; DA/DB gates of the M2 arrays.
+* Side currents: M2a = I0a - IR, M2b = I0b + IR, IR = (IN - REF)/R.
+* na, nb: 0.25 uA fingers of each side's X source (Ib = 0.25 uA + I0). The
+* mirrored side gets 2..4 fingers (I0 = 0.25..0.75 uA: idle 25..75 nA at
+* each 1/10 output unit); the other side I0 >= the largest |IR|.
+.subckt icon_pair IN REF XA XB DA DB VPB VNB VCN VDD VSS na=2 nb=2
+xsa  XA  VPB VDD VDD sg13_hv_pmos w={2u*na} l=8u ng={na}
+xsb  XB  VPB VDD VDD sg13_hv_pmos w={2u*nb} l=8u ng={nb}
 * followers: own n-well tied to the source (no body effect); wide, weak
 * inversion at Ib = 0.25 uA keeps Vsg about 0.45 V (X headroom at OUT = 2 V)
 xm1a DA  IN  XA XA sg13_hv_pmos w=40u l=1u ng=4
 xm1b DB  REF XB XB sg13_hv_pmos w=40u l=1u ng=4
-* follower sinks Ib = 0.25 uA
+* follower sinks Ib = 0.25 uA; long L: their noise reaches the output / 10
 xna  DA  VNB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 xnb  DB  VNB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
-* cascodes: hold the M2 drains near 0.6 V whatever X does (no CLM error
-* from the input swing); 5 output-cascode densities
+* cascodes: hold the M2 drains near 0.6 V whatever X does (no CLM error)
 xca  XA  VCN YA VSS sg13_hv_nmos w=10u l=1u ng=5
 xcb  XB  VCN YB VSS sg13_hv_nmos w=10u l=1u ng=5
-* M2 arrays: 5 unit devices per side (mirror inputs, 5:1 to each output unit)
-xm2a1 YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2a2 YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2a3 YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2a4 YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2a5 YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2b1 YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2b2 YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2b3 YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2b4 YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xm2b5 YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-* FVF loop compensation: 37.5 fF on each M2 gate node. Without it the local loops
-* (gain gm1*ro of the follower, pole only at the gate node's parasitics) were so fast
-* that the channel's wake-up, when S2/S3 leave saturation, stopped with 'timestep
-* too small'; their bandwidth stays far above the shaper's (gm2/C ~ 100 MHz).
+* M2 arrays: 10 unit devices per side (1/10 to each output unit)
+xm2a1  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a2  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a3  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a4  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a5  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a6  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a7  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a8  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a9  YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2a10 YA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b1  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b2  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b3  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b4  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b5  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b6  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b7  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b8  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b9  YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xm2b10 YB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* FVF loop compensation: 37.5 fF on each M2 gate node (the local loops stay
+* far above the shaper's band, gm2/C ~ 100 MHz)
 xcda  DA VSS cap_cmim w=5u l=5u
 xcdb  DB VSS cap_cmim w=5u l=5u
 .ends icon_pair
 
-* one output unit of a class-A ICON: sinks M2a/5 (gate DS) from OUT and
-* sources M2b/5 (gate DP) into OUT through a 1:1 PMOS mirror
-.subckt icon_out DS DP OUT VCN VDD VSS
-xns  S1  DS  VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* one sink output unit: 1/10 of the M2 side on gate D, sunk from OUT
+.subckt icon_snk D OUT VCN VSS
+xns  S1  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xnsc OUT VCN S1  VSS sg13_hv_nmos w=2u l=1u ng=1
-xnp  S2  DP  VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+.ends icon_snk
+
+* one source output unit: 1/10 of the M2 side on gate D, sourced into OUT
+* through a 1:1 PMOS mirror (long L: its Vsd differs by about 1.8 V)
+.subckt icon_src D OUT VCN VDD VSS
+xnp  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xnpc PD  VCN S2  VSS sg13_hv_nmos w=2u l=1u ng=1
-* PMOS 1:1, long L: its Vsd differs by about 1.8 V between diode and output
 xpd  PD  PD  VDD VDD sg13_hv_pmos w=2u l=8u ng=1
 xpo  OUT PD  VDD VDD sg13_hv_pmos w=2u l=8u ng=1
-.ends icon_out
+.ends icon_src
 
-* 4 unit segments (R of a class-A ICON, about 784 kohm)
-.subckt icon_r4 A B VSS
+* unit segment (R of ICONf2, ICONin2, ICONin3, ICONf3)
+.subckt icon_r1 A B VSS
+xr1 A  B  VSS rppd w=0.5u l=377u
+.ends icon_r1
+
+* 3 unit segments (R of ICONk)
+.subckt icon_r3 A B VSS
 xr1 A  n1 VSS rppd w=0.5u l=377u
 xr2 n1 n2 VSS rppd w=0.5u l=377u
-xr3 n2 n3 VSS rppd w=0.5u l=377u
-xr4 n3 B  VSS rppd w=0.5u l=377u
-.ends icon_r4
+xr3 n2 B  VSS rppd w=0.5u l=377u
+.ends icon_r3
 
 * ---------------------------------------------------------------------
 .subckt shaper_core SUM1 SUM2 SUM3 V1 V2 OUT VBL VSR IBICON VDD VSS
@@ -172,34 +194,36 @@ xf1lt  F1Q  IBICON VDD VDD sg13_hv_pmos w=8u l=8u ng=4
 xf1ld  F1Q  F1Q  VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 xf1lo  SUM1 F1Q  VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 
-* ---- ICONf2: V2 -> SUM2, "+" ----
-xf2p  V2 VBL F2XA F2XB F2DA F2DB IBICON NB VCN VDD VSS icon_pair ns=6
-xf2r  F2XA F2XB VSS icon_r4
-xf2o  F2DA F2DB SUM2 VCN VDD VSS icon_out
+* ---- ICONf2: V2 -> SUM2, "+", sources for V2 rising (side b mirrored) ----
+* side a: I0 >= IR at V2 = VBL + 0.75 V (3.8 uA): 19 fingers; side b idle 50 nA
+xf2p  V2 VBL F2XA F2XB F2DA F2DB IBICON NB VCN VDD VSS icon_pair na=19 nb=3
+xf2r  F2XA F2XB VSS icon_r1
+xf2o  F2DB SUM2 VCN VDD VSS icon_src
 
-* ---- ICONin2: V1 -> SUM2, "+", 3 output units (A2 = 3) ----
-xi2p  V1 VR1 I2XA I2XB I2DA I2DB IBICON NB VCN VDD VSS icon_pair ns=6
-xi2r  I2XA I2XB VSS icon_r4
-xi2o1 I2DA I2DB SUM2 VCN VDD VSS icon_out
-xi2o2 I2DA I2DB SUM2 VCN VDD VSS icon_out
-xi2o3 I2DA I2DB SUM2 VCN VDD VSS icon_out
+* ---- ICONin2: V1 -> SUM2, "+", sinks for V1 falling (side a mirrored), A2 = 3 ----
+* side b: I0 = 4 uA >= IR at V1 = VR1 - 0.6 V; side a idle 25 nA per unit
+xi2p  V1 VR1 I2XA I2XB I2DA I2DB IBICON NB VCN VDD VSS icon_pair na=2 nb=17
+xi2r  I2XA I2XB VSS icon_r1
+xi2o1 I2DA SUM2 VCN VSS icon_snk
+xi2o2 I2DA SUM2 VCN VSS icon_snk
+xi2o3 I2DA SUM2 VCN VSS icon_snk
 
-* ---- ICONk: OUT -> SUM2, "+", R = 12 segments (k = 1.0) ----
-xkp   OUT VBL KXA KXB KDA KDB IBICON NB VCN VDD VSS icon_pair ns=4
-xkr1  KXA Kn1 VSS icon_r4
-xkr2  Kn1 Kn2 VSS icon_r4
-xkr3  Kn2 KXB VSS icon_r4
-xko   KDA KDB SUM2 VCN VDD VSS icon_out
+* ---- ICONk: OUT -> SUM2, "+", sources for OUT rising, R = 3 segments (k = 1.0) ----
+* side a: I0 = 2.5 uA >= IR at OUT = VBL + 1.15 V; side b idle 25 nA
+xkp   OUT VBL KXA KXB KDA KDB IBICON NB VCN VDD VSS icon_pair na=11 nb=2
+xkr   KXA KXB VSS icon_r3
+xko   KDB SUM2 VCN VDD VSS icon_src
 
-* ---- ICONin3: V2 -> SUM3, "-" (sink and source sides swapped), A3 = 3 ----
-xi3p  V2 VBL I3XA I3XB I3DA I3DB IBICON NB VCN VDD VSS icon_pair ns=6
-xi3r  I3XA I3XB VSS icon_r4
-xi3o1 I3DB I3DA SUM3 VCN VDD VSS icon_out
-xi3o2 I3DB I3DA SUM3 VCN VDD VSS icon_out
-xi3o3 I3DB I3DA SUM3 VCN VDD VSS icon_out
+* ---- ICONin3: V2 -> SUM3, "-", sinks for V2 rising (side b mirrored), A3 = 3 ----
+xi3p  V2 VBL I3XA I3XB I3DA I3DB IBICON NB VCN VDD VSS icon_pair na=19 nb=2
+xi3r  I3XA I3XB VSS icon_r1
+xi3o1 I3DB SUM3 VCN VSS icon_snk
+xi3o2 I3DB SUM3 VCN VSS icon_snk
+xi3o3 I3DB SUM3 VCN VSS icon_snk
 
-* ---- ICONf3: OUT -> SUM3, "+" (IR up to 1.6 uA: I0 = 2 uA) ----
-xf3p  OUT VBL F3XA F3XB F3DA F3DB IBICON NB VCN VDD VSS icon_pair ns=9
-xf3r  F3XA F3XB VSS icon_r4
-xf3o  F3DA F3DB SUM3 VCN VDD VSS icon_out
+* ---- ICONf3: OUT -> SUM3, "+", sources for OUT rising (side b mirrored) ----
+* side a: I0 = 6.5 uA >= IR at OUT = VBL + 1.15 V; side b idle 75 nA
+xf3p  OUT VBL F3XA F3XB F3DA F3DB IBICON NB VCN VDD VSS icon_pair na=27 nb=4
+xf3r  F3XA F3XB VSS icon_r1
+xf3o  F3DB SUM3 VCN VDD VSS icon_src
 .ends shaper_core
