@@ -80,13 +80,33 @@ xns  S1  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xnsc OUT VCN S1  VSS sg13_hv_nmos w=2u l=1u ng=1
 .ends icon_snk
 
-* one source output unit: 1/10 of the M2 side on gate D, sourced into OUT
-* through a 1:1 PMOS mirror (long L: its Vsd differs by about 1.8 V)
-.subckt icon_src D OUT VCN VDD VSS
-xnp  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xnpc PD  VCN S2  VSS sg13_hv_nmos w=2u l=1u ng=1
-xpd  PD  PD  VDD VDD sg13_hv_pmos w=2u l=8u ng=1
-xpo  OUT PD  VDD VDD sg13_hv_pmos w=2u l=8u ng=1
+* one source output unit: sources 1/10 of the M2 side on gate D into OUT.
+* The PMOS diode takes the whole side current (ten NMOS copies into ten PMOS
+* units, L = 4 um): a 1:1 diode at the 25..75 nA idle lagged the S2/S3
+* feedback and raised the gain 4% at tt; this one 1.7% over the class-A cut.
+.subckt icon_src D OUT VCN VDD VSS lp=4u
+xnp1  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp2  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp3  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp4  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp5  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp6  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp7  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp8  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp9  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnp10  S2  D   VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+xnpc PD  VCN S2  VSS sg13_hv_nmos w=20u l=1u ng=10
+xpd1  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd2  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd3  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd4  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd5  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd6  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd7  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd8  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd9  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpd10  PD  PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
+xpo  OUT PD  VDD VDD sg13_hv_pmos w=2u l={lp} ng=1
 .ends icon_src
 
 * unit segment (R of ICONf2, ICONin2, ICONin3, ICONf3)
