@@ -12,11 +12,11 @@
 * Always on (EN low too):  VCR (1.10 V reference of the CSAOUT level, sources
 *   and sinks), VGF (replica of one Mf unit on a 1 nA sink, buffered), from three
 *   IREF mirror branches of 1 uA, 1 uA and 125 nA.
-* EN high only:  the IB* sinks (IBCSA 5 uA, the others 1 uA).
-* Always on too: VBL (0.90 V, filtered) and a 15.6 nA sink on IBCSA.
+* EN high only:  the IB* sinks (1 uA each) and IBCSA (the CSA load gates, filtered).
+* Always on too: VBL (0.90 V, filtered).
 * EN low:  the 1 uA copy that feeds the NMOS bias diode is steered into a dummy
-*   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero but
-*   IBCSA's 15.6 nA), VBL stays at its level, ENI is low and ENB high.
+*   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero),
+*   IBCSA is pulled to VDD, VBL stays at its level, ENI is low and ENB high.
 *
 * Levels rest on IREF*R: VCR = 1 uA * 1.1 Mohm, VBL = 1 uA * 0.9 Mohm (rppd,
 * +-10% over the kit's corners, +170 ppm/K, unless IREF itself is made as
@@ -87,7 +87,6 @@ xmnl5 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 5
 xmnl6 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 6
 xmnl7 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 7
 xmnl8 nl nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 8
-xmkeep IBCSA nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1   ; UN 15.6 nA always on from IBCSA: keeps the CSA's load-gate filter biased with EN low
 xmg01 VGFR nl g01 VSS sg13_hv_nmos w=2u l=4u ng=1     ; UN series stack 1/16 of the 1 nA sink
 xmg02 g01 nl g02 VSS sg13_hv_nmos w=2u l=4u ng=1     ; 2/16
 xmg03 g02 nl g03 VSS sg13_hv_nmos w=2u l=4u ng=1     ; 3/16
@@ -137,11 +136,41 @@ xmc1b kc1b ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 2
 xmc1c kc1c ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 3
 xmc1d kc1d ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 4
 xmc1e kc1e ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 5
-xmk1a IBCSA ncas kc1a VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode of IBCSA unit 1
-xmk1b IBCSA ncas kc1b VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 2
-xmk1c IBCSA ncas kc1c VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 3
-xmk1d IBCSA ncas kc1d VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 4
-xmk1e IBCSA ncas kc1e VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 5
+xmk1a dl   ncas kc1a VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode of IBCSA unit 1
+xmk1b dl   ncas kc1b VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 2
+xmk1c dl   ncas kc1c VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 3
+xmk1d dl   ncas kc1d VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 4
+xmk1e dl   ncas kc1e VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 5
+* IBCSA: the CSA load's gate bias (a voltage, no DC current). The 5 uA copy
+* runs a unit of the load, xmdl; its gate is low-passed onto IBCSA at
+* 30..300 Hz, since every device of this chain (the IREF diode, xmp1, xmn0,
+* the five sinks, xmdl) reaches the CSA's input branch times 20. Filter
+* resistor xmr: a PMOS at Vds = 0, gate from the replica diode xmrd at
+* I_r = 1 nA, 7x weaker: R = 7*UT/I_r, about 180 Mohm; C_LG (14.4 pF) sits
+* in csa.sp at the load gates. EN low: IBCSA and RG pulled to VDD (loads and
+* cascode bias off, nothing floats); at wake-up IBCSA is above dl and xmr
+* turns hard on.
+xmdl  dl   dl   VDD VDD sg13_hv_pmos w=30u l=8u ng=3  ; the CSA load unit as diode, 5 uA
+xmrd  RG   RG   dl  dl  sg13_hv_pmos w=1u l=10u ng=1  ; replica diode at I_r, gate of xmr
+xmr   IBCSA RG  dl  dl  sg13_hv_pmos w=0.5u l=35u ng=1 ; filter resistor, 7x weaker than xmrd; own well at dl
+xsul  IBCSA ENI VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: load gates to VDD
+xsur  RG   ENI  VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: xmr's gate to VDD
+xmi01 RG nl r01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/16 on nl: I_r = 0.98 nA
+xmi02 r01 nl r02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 2/16 on nl: I_r = 0.98 nA
+xmi03 r02 nl r03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 3/16 on nl: I_r = 0.98 nA
+xmi04 r03 nl r04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 4/16 on nl: I_r = 0.98 nA
+xmi05 r04 nl r05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 5/16 on nl: I_r = 0.98 nA
+xmi06 r05 nl r06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 6/16 on nl: I_r = 0.98 nA
+xmi07 r06 nl r07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 7/16 on nl: I_r = 0.98 nA
+xmi08 r07 nl r08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 8/16 on nl: I_r = 0.98 nA
+xmi09 r08 nl r09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 9/16 on nl: I_r = 0.98 nA
+xmi10 r09 nl r10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 10/16 on nl: I_r = 0.98 nA
+xmi11 r10 nl r11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 11/16 on nl: I_r = 0.98 nA
+xmi12 r11 nl r12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 12/16 on nl: I_r = 0.98 nA
+xmi13 r12 nl r13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 13/16 on nl: I_r = 0.98 nA
+xmi14 r13 nl r14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 14/16 on nl: I_r = 0.98 nA
+xmi15 r14 nl r15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 15/16 on nl: I_r = 0.98 nA
+xmi16 r15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 16/16 on nl: I_r = 0.98 nA
 xmc2  kc2  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBSF unit
 xmk2  IBSF ncas kc2 VSS sg13_hv_nmos w=2u l=1u ng=1  ; its cascode
 xmc3  kc3  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBA1 unit

@@ -1,10 +1,11 @@
 * csa: charge-sensitive amplifier core, telescopic cascode, inverting.
 * IN    detector node (gate of the NMOS input device)
 * OUTHI high-impedance output (drives the source follower in sf_buffer)
-* IBCSA 5 uA sunk from this pin by the bias block; mirrored x20 to 100 uA
+* IBCSA gate bias of the PMOS load (filtered, from a 5 uA unit diode in the
+*       bias block; mirrored x20 to 100 uA); at VDD while EN is low
 * Signal: charge out of IN pulls IN down, OUTHI goes up.
-* Current: 100 uA in the input branch, 5 uA in the IBCSA diode, about
-* 8 uA in the two cascode bias branches (113 uA from VDD at tt).
+* Current: 100 uA in the input branch, about 8 uA in the two cascode bias
+* branches.
 * Open-loop gain about 100 dB; loop crossover 1.5..1.9 MHz with the
 * 5 pF detector, 150 fF Cf and 3 pF Cz on CSAOUT (phase margin 73..78 deg, design-time
 * decks; the channel run gives 74.8 deg at tt with Cz = 2.85 pF, N = 19).
@@ -27,33 +28,29 @@ xm2  OUTHI VCN nd1 VSS sg13_hv_nmos w=200u l=8u ng=20
 * above the NMOS side, so short L costs no gain ----
 xm3  OUTHI VCP np3 VDD sg13_hv_pmos w=300u l=1u ng=30
 
-* ---- PMOS load: 20 units of the IBCSA diode unit, 5 uA each; gates on LG,
-* the filtered copy of the diode's gate ----
+* ---- PMOS load: 20 units of the bias block's diode unit, 5 uA each ----
 * unit w=30u l=8u: Vov about 0.28 V so the load gm (0.6 mS total) stays
 * well below the input gm (2.3 mS): low load noise; long L for 1/f and ro.
-xml1  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml2  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml3  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml4  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml5  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml6  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml7  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml8  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml9  np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml10 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml11 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml12 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml13 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml14 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml15 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml16 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml17 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml18 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml19 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-xml20 np3 LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-
-* ---- IBCSA diode: the mirror's unit, 5 uA ----
-xmd  IBCSA IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml1  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml2  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml3  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml4  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml5  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml6  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml7  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml8  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml9  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml10 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml11 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml12 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml13 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml14 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml15 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml16 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml17 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml18 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml19 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+xml20 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 
 * ---- compensation: Cc on OUTHI sets the loop crossover,
 * gm1*beta/(2*pi*C_OUTHI) with beta = Cf/(Cf+Cdet+Cin) ~ 0.021, well
@@ -61,35 +58,14 @@ xmd  IBCSA IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 xcc1 OUTHI VSS cap_cmim w=30u l=30u
 xcc2 OUTHI VSS cap_cmim w=30u l=30u
 
-* ---- load gate filter: the 20 load gates see the bias chain (IREF diode,
-* 1 uA copy, NMOS bias diode, IBCSA sinks, xmd) times 20, so they sit on LG,
-* that node low-passed at 30..300 Hz. Filter resistor xmr: a PMOS at Vds = 0
-* with its gate from the replica diode xmrd at I_r (1 nA from nbm), 7 times
-* weaker than xmrd: R = 7*UT/I_r, about 180 Mohm, noise 4kT/R. EN low: xmd
-* carries the bias block's always-on 15.6 nA, so LG rests near VDD - 0.8 V;
-* at wake-up LG is above IBCSA and xmr turns hard on (fast settling). ----
-xmrd RG   RG   IBCSA IBCSA sg13_hv_pmos w=1u l=10u ng=1 ; replica diode at I_r, gate of xmr
-xmr  LG   RG   IBCSA IBCSA sg13_hv_pmos w=0.5u l=35u ng=1 ; filter resistor, 7x weaker than xmrd; own well at IBCSA
-* I_r: 1 nA, a copy of the diode that does not pass through LG
-xmip1 nir IBCSA ip1 VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; PMOS stack 1/4 on the diode: about 8 nA
-xmip2 ip1 IBCSA ip2 VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; 2/4
-xmip3 ip2 IBCSA ip3 VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; 3/4
-xmip4 ip3 IBCSA VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; 4/4
-xmin nir nir VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; NMOS diode, W/L 1/20
-xmir1 RG  nir  ir1 VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; I_r sink stack 1/8: 1/8 of nir
-xmir2 ir1 nir  ir2 VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; 2/8
-xmir3 ir2 nir  ir3 VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; 3/8
-xmir4 ir3 nir  ir4 VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; 4/8
-xmir5 ir4 nir  ir5 VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; 5/8
-xmir6 ir5 nir  ir6 VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; 6/8
-xmir7 ir6 nir  ir7 VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; 7/8
-xmir8 ir7 nir  VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 ; 8/8
-xcfl1 VDD LG cap_cmim w=40u l=40u ; C_LG 1/6 (2.4 pF), to VDD
-xcfl2 VDD LG cap_cmim w=40u l=40u ; 2/6
-xcfl3 VDD LG cap_cmim w=40u l=40u ; 3/6
-xcfl4 VDD LG cap_cmim w=40u l=40u ; 4/6
-xcfl5 VDD LG cap_cmim w=40u l=40u ; 5/6
-xcfl6 VDD LG cap_cmim w=40u l=40u ; 6/6
+* ---- load gate decoupling: C_LG of the bias block's 30..300 Hz filter
+* (bias.sp: a current-biased MOS resistor from the load unit's diode) ----
+xcfl1 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 1/6 (2.4 pF), to VDD
+xcfl2 VDD IBCSA cap_cmim w=40u l=40u ; 2/6
+xcfl3 VDD IBCSA cap_cmim w=40u l=40u ; 3/6
+xcfl4 VDD IBCSA cap_cmim w=40u l=40u ; 4/6
+xcfl5 VDD IBCSA cap_cmim w=40u l=40u ; 5/6
+xcfl6 VDD IBCSA cap_cmim w=40u l=40u ; 6/6
 
 * ---- cascode bias branch N: one more unit (5 uA) into a stack of an
 * input replica (1/20 of M1's width: same current density, so its Vgs
@@ -98,7 +74,7 @@ xcfl6 VDD LG cap_cmim w=40u l=40u ; 6/6
 * Not filtered: a MOS-resistor filter with 5.4 pF on VCN cut the charge gain
 * by 2% (VCN then follows nd1 through M2's Cgs); unfiltered, this branch
 * gives about 30 e- (xmbp, xmbn2, xmbn1).
-xmbp VCN LG VDD VDD sg13_hv_pmos w=30u l=8u ng=3 ; on LG: the bias chain's noise stays off VCN
+xmbp VCN IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3 ; on the filtered gate: the bias chain stays off VCN
 xmbn2 VCN VCN nbm VSS sg13_hv_nmos w=10u l=8u ng=1
 xmbn1 nbm nbm VSS VSS sg13_hv_nmos w=60u l=1u ng=6
 * ---- cascode bias branch P: an NMOS copy of the input replica at half
