@@ -146,8 +146,8 @@ xmk1e dl   ncas kc1e VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 5
 * 30..300 Hz, since every device of this chain (the IREF diode, xmp1, xmn0,
 * the five sinks, xmdl) reaches the CSA's input branch times 20. Filter
 * resistor xmr: a PMOS at Vds = 0, gate from the replica diode xmrd at
-* I_r = 1 nA, 7x weaker: R = 7*UT/I_r, about 180 Mohm; C_LG (14.4 pF) sits
-* in csa.sp at the load gates. EN low: IBCSA and RG pulled to VDD (loads and
+* I_r = 2 nA, 7x weaker: R = 7*UT/I_r, 140..275 Mohm (-40..85 C); C_LG
+* (19.2 pF, plus 7.6 pF of gates) sits in csa.sp at the load gates: 35..80 Hz. EN low: IBCSA and RG pulled to VDD (loads and
 * cascode bias off, nothing floats); at wake-up IBCSA is above dl and xmr
 * turns hard on.
 xmdl  dl   dl   VDD VDD sg13_hv_pmos w=30u l=8u ng=3  ; the CSA load unit as diode, 5 uA
@@ -171,6 +171,22 @@ xmi13 r12 nl r13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 13/16 on nl: I_r = 0
 xmi14 r13 nl r14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 14/16 on nl: I_r = 0.98 nA
 xmi15 r14 nl r15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 15/16 on nl: I_r = 0.98 nA
 xmi16 r15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 16/16 on nl: I_r = 0.98 nA
+xmj01 RG nl q01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 1/16: I_r = 2 x 0.98 nA
+xmj02 q01 nl q02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 2/16: I_r = 2 x 0.98 nA
+xmj03 q02 nl q03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 3/16: I_r = 2 x 0.98 nA
+xmj04 q03 nl q04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 4/16: I_r = 2 x 0.98 nA
+xmj05 q04 nl q05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 5/16: I_r = 2 x 0.98 nA
+xmj06 q05 nl q06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 6/16: I_r = 2 x 0.98 nA
+xmj07 q06 nl q07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 7/16: I_r = 2 x 0.98 nA
+xmj08 q07 nl q08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 8/16: I_r = 2 x 0.98 nA
+xmj09 q08 nl q09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 9/16: I_r = 2 x 0.98 nA
+xmj10 q09 nl q10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 10/16: I_r = 2 x 0.98 nA
+xmj11 q10 nl q11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 11/16: I_r = 2 x 0.98 nA
+xmj12 q11 nl q12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 12/16: I_r = 2 x 0.98 nA
+xmj13 q12 nl q13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 13/16: I_r = 2 x 0.98 nA
+xmj14 q13 nl q14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 14/16: I_r = 2 x 0.98 nA
+xmj15 q14 nl q15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 15/16: I_r = 2 x 0.98 nA
+xmj16 q15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 16/16: I_r = 2 x 0.98 nA
 xmc2  kc2  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBSF unit
 xmk2  IBSF ncas kc2 VSS sg13_hv_nmos w=2u l=1u ng=1  ; its cascode
 xmc3  kc3  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBA1 unit

@@ -60,12 +60,14 @@ xcc2 OUTHI VSS cap_cmim w=30u l=30u
 
 * ---- load gate decoupling: C_LG of the bias block's 30..300 Hz filter
 * (bias.sp: a current-biased MOS resistor from the load unit's diode) ----
-xcfl1 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 1/6 (2.4 pF), to VDD
-xcfl2 VDD IBCSA cap_cmim w=40u l=40u ; 2/6
-xcfl3 VDD IBCSA cap_cmim w=40u l=40u ; 3/6
-xcfl4 VDD IBCSA cap_cmim w=40u l=40u ; 4/6
-xcfl5 VDD IBCSA cap_cmim w=40u l=40u ; 5/6
-xcfl6 VDD IBCSA cap_cmim w=40u l=40u ; 6/6
+xcfl1 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 1/8 (2.4 pF), to VDD
+xcfl2 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 2/8 (2.4 pF), to VDD
+xcfl3 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 3/8 (2.4 pF), to VDD
+xcfl4 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 4/8 (2.4 pF), to VDD
+xcfl5 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 5/8 (2.4 pF), to VDD
+xcfl6 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 6/8 (2.4 pF), to VDD
+xcfl7 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 7/8 (2.4 pF), to VDD
+xcfl8 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 8/8 (2.4 pF), to VDD
 
 * ---- cascode bias branch N: one more unit (5 uA) into a stack of an
 * input replica (1/20 of M1's width: same current density, so its Vgs
