@@ -142,51 +142,51 @@ xmk1c dl   ncas kc1c VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 3
 xmk1d dl   ncas kc1d VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 4
 xmk1e dl   ncas kc1e VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 5
 * IBCSA: the CSA load's gate bias (a voltage, no DC current). The 5 uA copy
-* runs a unit of the load, xmdl; its gate is low-passed onto IBCSA at
-* 30..300 Hz, since every device of this chain (the IREF diode, xmp1, xmn0,
-* the five sinks, xmdl) reaches the CSA's input branch times 20. Filter
-* resistor xmr: a PMOS at Vds = 0, gate from the replica diode xmrd at
-* I_r = 2 nA, 7x weaker: R = 7*UT/I_r, 140..275 Mohm (-40..85 C); C_LG
-* (19.2 pF, plus 7.6 pF of gates) sits in csa.sp at the load gates: 35..80 Hz. EN low: IBCSA and RG pulled to VDD (loads and
-* cascode bias off, nothing floats); at wake-up IBCSA is above dl and xmr
-* turns hard on.
+* runs xmdl, one unit of the load as diode; its gate is low-passed onto
+* IBCSA, since every device of this chain (the IREF diode, xmp1, xmn0, the
+* five sinks, xmdl) reaches the CSA's input branch times 20. Filter resistor
+* xmr: a PMOS at Vds = 0, gate from the replica diode xmrd at I_r = 2 nA,
+* 7x weaker: R = 7*UT/I_r, 71..124 Mohm over the corners; with C_LG in
+* csa.sp (19.2 pF, and 7.6 pF of gates) the corner is 48..84 Hz. EN low:
+* IBCSA and RG pulled to VDD (loads and cascode bias off, nothing floats);
+* at wake-up IBCSA is above dl, so xmr turns hard on.
 xmdl  dl   dl   VDD VDD sg13_hv_pmos w=30u l=8u ng=3  ; the CSA load unit as diode, 5 uA
 xmrd  RG   RG   dl  dl  sg13_hv_pmos w=1u l=10u ng=1  ; replica diode at I_r, gate of xmr
 xmr   IBCSA RG  dl  dl  sg13_hv_pmos w=0.5u l=35u ng=1 ; filter resistor, 7x weaker than xmrd; own well at dl
 xsul  IBCSA ENI VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: load gates to VDD
 xsur  RG   ENI  VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: xmr's gate to VDD
-xmi01 RG nl r01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/16 on nl: I_r = 0.98 nA
-xmi02 r01 nl r02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 2/16 on nl: I_r = 0.98 nA
-xmi03 r02 nl r03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 3/16 on nl: I_r = 0.98 nA
-xmi04 r03 nl r04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 4/16 on nl: I_r = 0.98 nA
-xmi05 r04 nl r05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 5/16 on nl: I_r = 0.98 nA
-xmi06 r05 nl r06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 6/16 on nl: I_r = 0.98 nA
-xmi07 r06 nl r07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 7/16 on nl: I_r = 0.98 nA
-xmi08 r07 nl r08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 8/16 on nl: I_r = 0.98 nA
-xmi09 r08 nl r09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 9/16 on nl: I_r = 0.98 nA
-xmi10 r09 nl r10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 10/16 on nl: I_r = 0.98 nA
-xmi11 r10 nl r11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 11/16 on nl: I_r = 0.98 nA
-xmi12 r11 nl r12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 12/16 on nl: I_r = 0.98 nA
-xmi13 r12 nl r13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 13/16 on nl: I_r = 0.98 nA
-xmi14 r13 nl r14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 14/16 on nl: I_r = 0.98 nA
-xmi15 r14 nl r15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 15/16 on nl: I_r = 0.98 nA
-xmi16 r15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 16/16 on nl: I_r = 0.98 nA
-xmj01 RG nl q01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 1/16: I_r = 2 x 0.98 nA
-xmj02 q01 nl q02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 2/16: I_r = 2 x 0.98 nA
-xmj03 q02 nl q03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 3/16: I_r = 2 x 0.98 nA
-xmj04 q03 nl q04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 4/16: I_r = 2 x 0.98 nA
-xmj05 q04 nl q05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 5/16: I_r = 2 x 0.98 nA
-xmj06 q05 nl q06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 6/16: I_r = 2 x 0.98 nA
-xmj07 q06 nl q07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 7/16: I_r = 2 x 0.98 nA
-xmj08 q07 nl q08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 8/16: I_r = 2 x 0.98 nA
-xmj09 q08 nl q09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 9/16: I_r = 2 x 0.98 nA
-xmj10 q09 nl q10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 10/16: I_r = 2 x 0.98 nA
-xmj11 q10 nl q11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 11/16: I_r = 2 x 0.98 nA
-xmj12 q11 nl q12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 12/16: I_r = 2 x 0.98 nA
-xmj13 q12 nl q13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 13/16: I_r = 2 x 0.98 nA
-xmj14 q13 nl q14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 14/16: I_r = 2 x 0.98 nA
-xmj15 q14 nl q15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 15/16: I_r = 2 x 0.98 nA
-xmj16 q15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 16/16: I_r = 2 x 0.98 nA
+xmi01 RG nl r01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/16 on nl: 0.98 nA of I_r
+xmi02 r01 nl r02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/16
+xmi03 r02 nl r03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/16
+xmi04 r03 nl r04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/16
+xmi05 r04 nl r05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/16
+xmi06 r05 nl r06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/16
+xmi07 r06 nl r07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 7/16
+xmi08 r07 nl r08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/16
+xmi09 r08 nl r09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 9/16
+xmi10 r09 nl r10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 10/16
+xmi11 r10 nl r11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 11/16
+xmi12 r11 nl r12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 12/16
+xmi13 r12 nl r13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 13/16
+xmi14 r13 nl r14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 14/16
+xmi15 r14 nl r15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 15/16
+xmi16 r15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 16/16
+xmj01 RG nl q01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 1/16: the other 0.98 nA
+xmj02 q01 nl q02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/16
+xmj03 q02 nl q03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/16
+xmj04 q03 nl q04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/16
+xmj05 q04 nl q05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/16
+xmj06 q05 nl q06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/16
+xmj07 q06 nl q07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 7/16
+xmj08 q07 nl q08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/16
+xmj09 q08 nl q09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 9/16
+xmj10 q09 nl q10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 10/16
+xmj11 q10 nl q11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 11/16
+xmj12 q11 nl q12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 12/16
+xmj13 q12 nl q13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 13/16
+xmj14 q13 nl q14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 14/16
+xmj15 q14 nl q15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 15/16
+xmj16 q15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 16/16
 xmc2  kc2  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBSF unit
 xmk2  IBSF ncas kc2 VSS sg13_hv_nmos w=2u l=1u ng=1  ; its cascode
 xmc3  kc3  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBA1 unit
@@ -200,12 +200,14 @@ xmk6  IBICON ncas kc6 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 xmc7  kc7  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBBLH unit
 xmk7  IBBLH ncas kc7 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 
-* ---- always-on branch D: VBL = 1 uA * 0.9 Mohm, low-passed at 30..300 Hz --
+* ---- always-on branch D: VBL = 1 uA * 0.9 Mohm, low-passed -----------------
 * VBL sets the level of S2, S3, the BLH and (through VR1) S1: the generator's
 * noise (the IREF diode, xmp2, the rppd) is low-passed by a current-biased NMOS
 * resistor xmrb at Vds = 0 (gate from the replica diode xmrbd at I_rb = 1 nA,
-* 14x weaker: R = 14*UT/I_rb, about 380 Mohm) and C_VBL = 7.5 pF (55 Hz). Always on, so VBL
-* sits at its enabled value while EN is low and needs no settling at wake-up.
+* 14x weaker: R = 14*UT/I_rb, 360..400 Mohm over the corners) and C_VBL =
+* 7.5 pF: about 50 Hz. Always on, so VBL sits at its enabled value while EN
+* is low and needs no settling at wake-up. xmrb's drain junction at VBL leaks
+* to the substrate: 1 pA is 0.4 mV on VBL.
 * xmp2: 1 uA from 16 UP units, 4 in series in each of 4 rows (W/L of one
 * unit, 16x its area): a stack whose 1/f current noise, at the same gm, is
 * 1/16 of one unit's in power. VBL follows OUT from DC up (the BLH holds OUT

@@ -58,24 +58,25 @@ xml20 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 xcc1 OUTHI VSS cap_cmim w=30u l=30u
 xcc2 OUTHI VSS cap_cmim w=30u l=30u
 
-* ---- load gate decoupling: C_LG of the bias block's 30..300 Hz filter
-* (bias.sp: a current-biased MOS resistor from the load unit's diode) ----
+* ---- load gate decoupling: C_LG of the bias block's load-gate filter
+* (bias.sp: a current-biased MOS resistor from the load unit's diode;
+* 48..84 Hz over the corners with these 19.2 pF and 7.6 pF of gates) ----
 xcfl1 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 1/8 (2.4 pF), to VDD
-xcfl2 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 2/8 (2.4 pF), to VDD
-xcfl3 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 3/8 (2.4 pF), to VDD
-xcfl4 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 4/8 (2.4 pF), to VDD
-xcfl5 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 5/8 (2.4 pF), to VDD
-xcfl6 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 6/8 (2.4 pF), to VDD
-xcfl7 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 7/8 (2.4 pF), to VDD
-xcfl8 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 8/8 (2.4 pF), to VDD
+xcfl2 VDD IBCSA cap_cmim w=40u l=40u ; 2/8
+xcfl3 VDD IBCSA cap_cmim w=40u l=40u ; 3/8
+xcfl4 VDD IBCSA cap_cmim w=40u l=40u ; 4/8
+xcfl5 VDD IBCSA cap_cmim w=40u l=40u ; 5/8
+xcfl6 VDD IBCSA cap_cmim w=40u l=40u ; 6/8
+xcfl7 VDD IBCSA cap_cmim w=40u l=40u ; 7/8
+xcfl8 VDD IBCSA cap_cmim w=40u l=40u ; 8/8
 
 * ---- cascode bias branch N: one more unit (5 uA) into a stack of an
 * input replica (1/20 of M1's width: same current density, so its Vgs
 * equals IN's) and a cascode replica (1/20 of M2). VCN = Vgs1 + Vgs2, so
 * M1's drain sits at about Vgs1 (= IN): M1 is saturated at every corner.
-* Not filtered: a MOS-resistor filter with 5.4 pF on VCN cut the charge gain
-* by 2% (VCN then follows nd1 through M2's Cgs); unfiltered, this branch
-* gives about 30 e- (xmbp, xmbn2, xmbn1).
+* VCN is not filtered: a MOS-resistor filter with 5.4 pF on it cut the
+* charge gain by 2% (VCN then follows nd1 through M2's Cgs). This branch
+* gives about 30 e- at tt (xmbp, xmbn2, xmbn1).
 xmbp VCN IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3 ; on the filtered gate: the bias chain stays off VCN
 xmbn2 VCN VCN nbm VSS sg13_hv_nmos w=10u l=8u ng=1
 xmbn1 nbm nbm VSS VSS sg13_hv_nmos w=60u l=1u ng=6
