@@ -24,8 +24,8 @@
 * 147 mV (OUT down).
 *
 * Ports: SUM1..SUM3 virtual grounds, V1 V2 OUT stage outputs, VBL baseline
-* reference (gate loads), VSR reference of A1 (made here), IBICON 1 uA sunk
-* by the bias block.
+* reference (gate loads), VSR reference of A1 (made here), IBICON the PMOS
+* bias gate (0.25 uA per w=2u l=8u finger), filtered in the bias block.
 
 * ---------------------------------------------------------------------
 * one one-sided ICON pair: two flipped voltage followers X (gate IN) and XR
@@ -124,10 +124,9 @@ xr3 n2 B  VSS rppd w=0.5u l=377u
 * ---------------------------------------------------------------------
 .subckt shaper_core SUM1 SUM2 SUM3 V1 V2 OUT VBL VSR IBICON VDD VSS
 
-* ---- bias from IBICON (1 uA) ----
-* diode on the pin: 4 fingers of the 0.25 uA PMOS bias unit (w=2u l=8u)
-xbp   IBICON IBICON VDD VDD sg13_hv_pmos w=8u l=8u ng=4
-* (the pin's diode node IBICON is the PMOS bias gate of every X source)
+* ---- bias from IBICON ----
+* IBICON is the PMOS bias gate of every X source: the bias block's diode of
+* 4 fingers of this 0.25 uA unit (w=2u l=8u) at 1 uA, low-passed there
 xbpn  NB  IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
 * NMOS bias unit diode (0.25 uA) for the follower sinks
 xbn   NB  NB  VSS VSS sg13_hv_nmos w=2u l=8u ng=1
