@@ -41,9 +41,10 @@ xsb  XB  VPB VDD VDD sg13_hv_pmos w={2u*nb} l=8u ng={nb}
 * inversion at Ib = 0.25 uA keeps Vsg about 0.45 V (X headroom at OUT = 2 V)
 xm1a DA  IN  XA XA sg13_hv_pmos w=40u l=1u ng=4
 xm1b DB  REF XB XB sg13_hv_pmos w=40u l=1u ng=4
-* follower sinks Ib = 0.25 uA; long L: their noise reaches the output / 10
-xna  DA  VNB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
-xnb  DB  VNB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+* follower sinks Ib = 0.25 uA, W/L 1/16: strong inversion, low gm for a
+* low noise current (it reaches the output / 10); Vdsat below the M2 gate
+xna  DA  VNB VSS VSS sg13_hv_nmos w=1u l=16u ng=1
+xnb  DB  VNB VSS VSS sg13_hv_nmos w=1u l=16u ng=1
 * cascodes: hold the M2 drains near 0.6 V whatever X does (no CLM error)
 xca  XA  VCN YA VSS sg13_hv_nmos w=10u l=1u ng=5
 xcb  XB  VCN YB VSS sg13_hv_nmos w=10u l=1u ng=5
@@ -128,8 +129,11 @@ xr3 n2 B  VSS rppd w=0.5u l=377u
 * IBICON is the PMOS bias gate of every X source: the bias block's diode of
 * 4 fingers of this 0.25 uA unit (w=2u l=8u) at 1 uA, low-passed there
 xbpn  NB  IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
-* NMOS bias unit diode (0.25 uA) for the follower sinks
+* NMOS bias unit diode (0.25 uA) for ICONf1's follower sinks
 xbn   NB  NB  VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+* NB2: the same for the follower sinks of the ICONs after S1 (W/L 1/16)
+xbpn2 NB2 IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
+xbn2  NB2 NB2 VSS VSS sg13_hv_nmos w=1u l=16u ng=1
 * VCN = VBL + Vsg: cascode gates (PMOS follower, 0.25 uA, own n-well)
 xbc   VCN IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
 xfc   VSS VBL VCN VCN sg13_hv_pmos w=40u l=1u ng=4
@@ -250,13 +254,13 @@ xf1lo  SUM1 F1Q  VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 
 * ---- ICONf2: V2 -> SUM2, "+", sources for V2 rising (side b mirrored) ----
 * side a: I0 >= IR at V2 = VBL + 0.75 V (3.8 uA): 19 fingers; side b idle 50 nA
-xf2p  V2 VBL F2XA F2XB F2DA F2DB IBICON NB VCN VDD VSS icon_pair na=19 nb=3
+xf2p  V2 VBL F2XA F2XB F2DA F2DB IBICON NB2 VCN VDD VSS icon_pair na=19 nb=3
 xf2r  F2XA F2XB VSS icon_r1
 xf2o  F2DB SUM2 VCN VDD VSS icon_src
 
 * ---- ICONin2: V1 -> SUM2, "+", sinks for V1 falling (side a mirrored), A2 = 3 ----
 * side b: I0 = 4 uA >= IR at V1 = VR1 - 0.6 V; side a idle 25 nA per unit
-xi2p  V1 VR1 I2XA I2XB I2DA I2DB IBICON NB VCN VDD VSS icon_pair na=2 nb=17
+xi2p  V1 VR1 I2XA I2XB I2DA I2DB IBICON NB2 VCN VDD VSS icon_pair na=2 nb=17
 xi2r  I2XA I2XB VSS icon_r1
 xi2o1 I2DA SUM2 VCN VSS icon_snk
 xi2o2 I2DA SUM2 VCN VSS icon_snk
@@ -264,12 +268,12 @@ xi2o3 I2DA SUM2 VCN VSS icon_snk
 
 * ---- ICONk: OUT -> SUM2, "+", sources for OUT rising, R = 3 segments (k = 1.0) ----
 * side a: I0 = 2.5 uA >= IR at OUT = VBL + 1.15 V; side b idle 25 nA
-xkp   OUT VBL KXA KXB KDA KDB IBICON NB VCN VDD VSS icon_pair na=11 nb=2
+xkp   OUT VBL KXA KXB KDA KDB IBICON NB2 VCN VDD VSS icon_pair na=11 nb=2
 xkr   KXA KXB VSS icon_r3
 xko   KDB SUM2 VCN VDD VSS icon_src
 
 * ---- ICONin3: V2 -> SUM3, "-", sinks for V2 rising (side b mirrored), A3 = 3 ----
-xi3p  V2 VBL I3XA I3XB I3DA I3DB IBICON NB VCN VDD VSS icon_pair na=19 nb=2
+xi3p  V2 VBL I3XA I3XB I3DA I3DB IBICON NB2 VCN VDD VSS icon_pair na=19 nb=2
 xi3r  I3XA I3XB VSS icon_r1
 xi3o1 I3DB SUM3 VCN VSS icon_snk
 xi3o2 I3DB SUM3 VCN VSS icon_snk
@@ -277,7 +281,7 @@ xi3o3 I3DB SUM3 VCN VSS icon_snk
 
 * ---- ICONf3: OUT -> SUM3, "+", sources for OUT rising (side b mirrored) ----
 * side a: I0 = 6.5 uA >= IR at OUT = VBL + 1.15 V; side b idle 75 nA
-xf3p  OUT VBL F3XA F3XB F3DA F3DB IBICON NB VCN VDD VSS icon_pair na=27 nb=4
+xf3p  OUT VBL F3XA F3XB F3DA F3DB IBICON NB2 VCN VDD VSS icon_pair na=27 nb=4
 xf3r  F3XA F3XB VSS icon_r1
 xf3o  F3DB SUM3 VCN VDD VSS icon_src
 .ends shaper_core
