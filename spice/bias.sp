@@ -12,8 +12,7 @@
 * Always on (EN low too):  VCR (1.10 V reference of the CSAOUT level, sources
 *   and sinks), VGF (replica of one Mf unit on a 1 nA sink, buffered), from three
 *   IREF mirror branches of 1 uA, 1 uA and 125 nA.
-* EN high only:  the IB* sinks (1 uA each), IBCSA (the CSA load gates) and
-*   IBICON (the shaper core's PMOS bias gate), both filtered.
+* EN high only:  the IB* sinks (1 uA each) and IBCSA (the CSA load gates, filtered).
 * Always on too: VBL (0.90 V, filtered).
 * EN low:  the 1 uA copy that feeds the NMOS bias diode is steered into a dummy
 *   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero),
@@ -196,39 +195,8 @@ xmc4  kc4  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBA2 unit
 xmk4  IBA2 ncas kc4 VSS sg13_hv_nmos w=2u l=1u ng=1  ; its cascode
 xmc5  kc5  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBA3 unit
 xmk5  IBA3 ncas kc5 VSS sg13_hv_nmos w=2u l=1u ng=1  ; its cascode
-xmc6  kc6  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; unit of the shaper core's bias
-xmk6  di   ncas kc6 VSS sg13_hv_nmos w=2u l=1u ng=1   ; its cascode
-* IBICON: the shaper core's PMOS bias gate (a voltage, no DC current). The
-* 1 uA runs xmdi, the core's bias unit as diode (4 fingers of w=2u l=8u);
-* its gate is low-passed onto IBICON as IBCSA is: xmri (7x weaker than the
-* replica xmrdi at 0.98 nA, about 180 Mohm), C_ICON 9.6 pF here and about
-* 3.5 pF of gates in the core. The core's X sources, follower sinks and
-* references all hang on this gate. EN low: IBICON and RGI pulled to VDD.
-xmdi  di   di   VDD VDD sg13_hv_pmos w=8u l=8u ng=4   ; the core's bias unit as diode, 1 uA
-xmrdi RGI  RGI  di  di  sg13_hv_pmos w=1u l=10u ng=1  ; replica diode at 0.98 nA, gate of xmri
-xmri  IBICON RGI di di  sg13_hv_pmos w=0.5u l=35u ng=1 ; filter resistor; own well at di
-xsui  IBICON ENI VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: the core's bias gate to VDD
-xsuj  RGI  ENI  VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: xmri's gate to VDD
-xmh01 RGI nl g01i VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/16 on nl: 0.98 nA for xmrdi
-xmh02 g01i nl g02i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/16
-xmh03 g02i nl g03i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/16
-xmh04 g03i nl g04i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/16
-xmh05 g04i nl g05i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/16
-xmh06 g05i nl g06i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/16
-xmh07 g06i nl g07i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 7/16
-xmh08 g07i nl g08i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/16
-xmh09 g08i nl g09i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 9/16
-xmh10 g09i nl g10i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 10/16
-xmh11 g10i nl g11i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 11/16
-xmh12 g11i nl g12i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 12/16
-xmh13 g12i nl g13i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 13/16
-xmh14 g13i nl g14i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 14/16
-xmh15 g14i nl g15i VSS sg13_hv_nmos w=2u l=4u ng=1 ; 15/16
-xmh16 g15i nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 16/16
-xcic1 VDD IBICON cap_cmim w=40u l=40u ; C_ICON 1/4 (2.4 pF), to VDD
-xcic2 VDD IBICON cap_cmim w=40u l=40u ; 2/4
-xcic3 VDD IBICON cap_cmim w=40u l=40u ; 3/4
-xcic4 VDD IBICON cap_cmim w=40u l=40u ; 4/4
+xmc6  kc6  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBICON unit
+xmk6  IBICON ncas kc6 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 xmc7  kc7  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBBLH unit
 xmk7  IBBLH ncas kc7 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 

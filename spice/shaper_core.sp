@@ -24,8 +24,8 @@
 * 147 mV (OUT down).
 *
 * Ports: SUM1..SUM3 virtual grounds, V1 V2 OUT stage outputs, VBL baseline
-* reference (gate loads), VSR reference of A1 (made here), IBICON the PMOS
-* bias gate (0.25 uA per w=2u l=8u finger), filtered in the bias block.
+* reference (gate loads), VSR reference of A1 (made here), IBICON 1 uA sunk
+* by the bias block.
 
 * ---------------------------------------------------------------------
 * one one-sided ICON pair: two flipped voltage followers X (gate IN) and XR
@@ -125,9 +125,10 @@ xr3 n2 B  VSS rppd w=0.5u l=377u
 * ---------------------------------------------------------------------
 .subckt shaper_core SUM1 SUM2 SUM3 V1 V2 OUT VBL VSR IBICON VDD VSS
 
-* ---- bias from IBICON ----
-* IBICON is the PMOS bias gate of every X source: the bias block's diode of
-* 4 fingers of this 0.25 uA unit (w=2u l=8u) at 1 uA, low-passed there
+* ---- bias from IBICON (1 uA) ----
+* diode on the pin: 4 fingers of the 0.25 uA PMOS bias unit (w=2u l=8u)
+xbp   IBICON IBICON VDD VDD sg13_hv_pmos w=8u l=8u ng=4
+* (the pin's diode node IBICON is the PMOS bias gate of every X source)
 xbpn  NB  IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
 * NMOS bias unit diode (0.25 uA) for ICONf1's follower sinks
 xbn   NB  NB  VSS VSS sg13_hv_nmos w=2u l=8u ng=1
@@ -138,44 +139,10 @@ xbn2  NB2 NB2 VSS VSS sg13_hv_nmos w=1u l=16u ng=1
 xbc   VCN IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
 xfc   VSS VBL VCN VCN sg13_hv_pmos w=40u l=1u ng=4
 * VR1 = VBL + Vsg: V1's rest level, reference of ICONf1 and ICONin2.
-* The follower's noise (xbr, xfr) reaches S1 as an input would, so the
-* follower's output VR1G is low-passed onto VR1: NMOS xvr1/xvr2 at Vds = 0,
-* gate from the replica diode xvrd at I_v = 0.8 nA (14x weaker in all:
-* about 450 Mohm), C_VR1 6 pF: about 60 Hz. V1 follows VR1 below S1's band,
-* so the filter's own low-frequency noise does not reach OUT. EN low: VR1
-* drifts down (drain junction to the substrate); at wake-up VR1G is above
-* it and xvr turns hard on.
-xbr   VR1G IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
-xfr   VSS VBL VR1G VR1G sg13_hv_pmos w=40u l=1u ng=4
-xvrd  RGV RGV VR1G VSS sg13_hv_nmos w=1u l=10u ng=1 ; replica diode at I_v, gate of xvr
-xvr1  VR1 RGV vrm VSS sg13_hv_nmos w=0.5u l=35u ng=1 ; filter resistor, half 1
-xvr2  vrm RGV VR1G VSS sg13_hv_nmos w=0.5u l=35u ng=1 ; half 2
-xiv01 RGV IBICON v01 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; I_v stack 1/16 on IBICON: 0.8 nA
-xiv02 v01 IBICON v02 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 2/16
-xiv03 v02 IBICON v03 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 3/16
-xiv04 v03 IBICON v04 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 4/16
-xiv05 v04 IBICON v05 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 5/16
-xiv06 v05 IBICON v06 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 6/16
-xiv07 v06 IBICON v07 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 7/16
-xiv08 v07 IBICON v08 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 8/16
-xiv09 v08 IBICON v09 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 9/16
-xiv10 v09 IBICON v10 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 10/16
-xiv11 v10 IBICON v11 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 11/16
-xiv12 v11 IBICON v12 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 12/16
-xiv13 v12 IBICON v13 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 13/16
-xiv14 v13 IBICON v14 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 14/16
-xiv15 v14 IBICON v15 VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 15/16
-xiv16 v15 IBICON VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; 16/16
-xcr1  VR1 VSS cap_cmim w=20u l=20u ; C_VR1 1/10 (0.6 pF)
-xcr2  VR1 VSS cap_cmim w=20u l=20u ; 2/10
-xcr3  VR1 VSS cap_cmim w=20u l=20u ; 3/10
-xcr4  VR1 VSS cap_cmim w=20u l=20u ; 4/10
-xcr5  VR1 VSS cap_cmim w=20u l=20u ; 5/10
-xcr6  VR1 VSS cap_cmim w=20u l=20u ; 6/10
-xcr7  VR1 VSS cap_cmim w=20u l=20u ; 7/10
-xcr8  VR1 VSS cap_cmim w=20u l=20u ; 8/10
-xcr9  VR1 VSS cap_cmim w=20u l=20u ; 9/10
-xcr10  VR1 VSS cap_cmim w=20u l=20u ; 10/10
+* Not filtered: a current-biased NMOS resistor's gate floated with EN low
+* and the EN-low operating point failed (the follower gives 14 e- at tt).
+xbr   VR1 IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
+xfr   VSS VBL VR1 VR1 sg13_hv_pmos w=40u l=1u ng=4
 * VSR (SUM1 level, A1's reference) = Vsg of a wide PMOS diode at 1 uA,
 * about 0.55 V, <= 0.7 V at slow/cold (SUM1 0.2 V below CSAOUT);
 * VCN1 = VSR + Vgs of a replica of ICONf1's cascode at 1 uA, so ICONf1's
@@ -185,6 +152,7 @@ xrc   VCN1 VCN1 VSR VSS sg13_hv_nmos w=20u l=1u ng=10
 xds   VSS VSS VSR VSR sg13_hv_pmos w=40u l=1u ng=4
 xcsr  VSR VSS cap_cmim w=20u l=20u
 xccn  VCN VSS cap_cmim w=10u l=10u
+xcr1  VR1 VSS cap_cmim w=20u l=20u
 
 * ---- anti-saturation clamps across S2's and S3's integration capacitors: an NMOS
 * diode from the virtual ground to the stage output conducts only when the output
