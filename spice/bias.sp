@@ -12,10 +12,11 @@
 * Always on (EN low too):  VCR (1.10 V reference of the CSAOUT level, sources
 *   and sinks), VGF (replica of one Mf unit on a 1 nA sink, buffered), from three
 *   IREF mirror branches of 1 uA, 1 uA and 125 nA.
-* EN high only:  the IB* sinks (IBCSA 5 uA, the others 1 uA) and VBL (0.90 V).
+* EN high only:  the IB* sinks (1 uA each) and IBCSA (the CSA load gates, filtered).
+* Always on too: VBL (0.90 V, filtered).
 * EN low:  the 1 uA copy that feeds the NMOS bias diode is steered into a dummy
-*   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero), VBL
-*   falls to VSS through its resistor, ENI is low and ENB high.
+*   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero),
+*   IBCSA is pulled to VDD, VBL stays at its level, ENI is low and ENB high.
 *
 * Levels rest on IREF*R: VCR = 1 uA * 1.1 Mohm, VBL = 1 uA * 0.9 Mohm (rppd,
 * +-10% over the kit's corners, +170 ppm/K, unless IREF itself is made as
@@ -135,11 +136,57 @@ xmc1b kc1b ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 2
 xmc1c kc1c ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 3
 xmc1d kc1d ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 4
 xmc1e kc1e ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBCSA unit 5
-xmk1a IBCSA ncas kc1a VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode of IBCSA unit 1
-xmk1b IBCSA ncas kc1b VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 2
-xmk1c IBCSA ncas kc1c VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 3
-xmk1d IBCSA ncas kc1d VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 4
-xmk1e IBCSA ncas kc1e VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 5
+xmk1a dl   ncas kc1a VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode of IBCSA unit 1
+xmk1b dl   ncas kc1b VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 2
+xmk1c dl   ncas kc1c VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 3
+xmk1d dl   ncas kc1d VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 4
+xmk1e dl   ncas kc1e VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 5
+* IBCSA: the CSA load's gate bias (a voltage, no DC current). The 5 uA copy
+* runs xmdl, one unit of the load as diode; its gate is low-passed onto
+* IBCSA, since every device of this chain (the IREF diode, xmp1, xmn0, the
+* five sinks, xmdl) reaches the CSA's input branch times 20. Filter resistor
+* xmr: a PMOS at Vds = 0, gate from the replica diode xmrd at I_r = 2 nA,
+* 7x weaker: R = 7*UT/I_r, 71..124 Mohm over the corners; with C_LG in
+* csa.sp (19.2 pF, and 7.6 pF of gates) the corner is 48..84 Hz. EN low:
+* IBCSA and RG pulled to VDD (loads and cascode bias off, nothing floats);
+* at wake-up IBCSA is above dl, so xmr turns hard on.
+xmdl  dl   dl   VDD VDD sg13_hv_pmos w=30u l=8u ng=3  ; the CSA load unit as diode, 5 uA
+xmrd  RG   RG   dl  dl  sg13_hv_pmos w=1u l=10u ng=1  ; replica diode at I_r, gate of xmr
+xmr   IBCSA RG  dl  dl  sg13_hv_pmos w=0.5u l=35u ng=1 ; filter resistor, 7x weaker than xmrd; own well at dl
+xsul  IBCSA ENI VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: load gates to VDD
+xsur  RG   ENI  VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: xmr's gate to VDD
+xmi01 RG nl r01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/16 on nl: 0.98 nA of I_r
+xmi02 r01 nl r02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/16
+xmi03 r02 nl r03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/16
+xmi04 r03 nl r04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/16
+xmi05 r04 nl r05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/16
+xmi06 r05 nl r06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/16
+xmi07 r06 nl r07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 7/16
+xmi08 r07 nl r08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/16
+xmi09 r08 nl r09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 9/16
+xmi10 r09 nl r10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 10/16
+xmi11 r10 nl r11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 11/16
+xmi12 r11 nl r12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 12/16
+xmi13 r12 nl r13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 13/16
+xmi14 r13 nl r14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 14/16
+xmi15 r14 nl r15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 15/16
+xmi16 r15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 16/16
+xmj01 RG nl q01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; second stack 1/16: the other 0.98 nA
+xmj02 q01 nl q02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/16
+xmj03 q02 nl q03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/16
+xmj04 q03 nl q04 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/16
+xmj05 q04 nl q05 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/16
+xmj06 q05 nl q06 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/16
+xmj07 q06 nl q07 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 7/16
+xmj08 q07 nl q08 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/16
+xmj09 q08 nl q09 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 9/16
+xmj10 q09 nl q10 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 10/16
+xmj11 q10 nl q11 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 11/16
+xmj12 q11 nl q12 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 12/16
+xmj13 q12 nl q13 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 13/16
+xmj14 q13 nl q14 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 14/16
+xmj15 q14 nl q15 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 15/16
+xmj16 q15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 16/16
 xmc2  kc2  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBSF unit
 xmk2  IBSF ncas kc2 VSS sg13_hv_nmos w=2u l=1u ng=1  ; its cascode
 xmc3  kc3  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBA1 unit
@@ -153,14 +200,64 @@ xmk6  IBICON ncas kc6 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 xmc7  kc7  ng   VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; IBBLH unit
 xmk7  IBBLH ncas kc7 VSS sg13_hv_nmos w=2u l=1u ng=1 ; its cascode
 
-* ---- EN-gated branch: VBL = 1 uA * 0.9 Mohm, filtered ------------------------
-xmp2  d2   IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; UP, 1 uA
-xsw3  vbr  ENB  d2  VDD sg13_hv_pmos w=2u l=0.4u ng=1 ; EN high (ENB low): on; EN low: VBL falls to VSS
+* ---- always-on branch D: VBL = 1 uA * 0.9 Mohm, low-passed -----------------
+* VBL sets the level of S2, S3, the BLH and (through VR1) S1: the generator's
+* noise (the IREF diode, xmp2, the rppd) is low-passed by a current-biased NMOS
+* resistor xmrb at Vds = 0 (gate from the replica diode xmrbd at I_rb = 1 nA,
+* 14x weaker: R = 14*UT/I_rb, 360..400 Mohm over the corners) and C_VBL =
+* 7.5 pF: about 50 Hz. Always on, so VBL sits at its enabled value while EN
+* is low and needs no settling at wake-up. xmrb's drain junction at VBL leaks
+* to the substrate: 1 pA is 0.4 mV on VBL.
+* xmp2: 1 uA from 16 UP units, 4 in series in each of 4 rows (W/L of one
+* unit, 16x its area): a stack whose 1/f current noise, at the same gm, is
+* 1/16 of one unit's in power. VBL follows OUT from DC up (the BLH holds OUT
+* at VBL), so its noise below the filter counts in full.
+xmp2a1 p2a1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row a, 1/4
+xmp2a2 p2a2 IREF p2a1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2a3 p2a3 IREF p2a2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2a4 vbr IREF p2a3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
+xmp2b1 p2b1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row b, 1/4
+xmp2b2 p2b2 IREF p2b1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2b3 p2b3 IREF p2b2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2b4 vbr IREF p2b3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
+xmp2c1 p2c1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row c, 1/4
+xmp2c2 p2c2 IREF p2c1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2c3 p2c3 IREF p2c2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2c4 vbr IREF p2c3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
+xmp2d1 p2d1 IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP row d, 1/4
+xmp2d2 p2d2 IREF p2d1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
+xmp2d3 p2d3 IREF p2d2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
+xmp2d4 vbr IREF p2d3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
 xrbl1 vbr  rb1  VSS rppd w=0.5u l=87.7u b=9           ; 3460 sq of the 0.9 Mohm (first half)
 xrbl2 rb1  VSS  VSS rppd w=0.5u l=87.7u b=9           ; second half
-xrf   vbr  VBL  VSS rppd w=0.5u l=96u b=9             ; 1 Mohm filter resistor
-xcf1  VBL  VSS  cap_cmim w=25u l=25u                  ; 0.94 pF unit 1 of the 3.75 pF filter
-xcf2  VBL  VSS  cap_cmim w=25u l=25u                  ; 2: tau = (0.9 + 1) Mohm * 3.75 pF = 7 us (22 kHz corner)
-xcf3  VBL  VSS  cap_cmim w=25u l=25u                  ; 3
-xcf4  VBL  VSS  cap_cmim w=25u l=25u                  ; 4
+xmrbd RB   RB   vbr VSS sg13_hv_nmos w=1u l=10u ng=1  ; replica diode at I_rb, gate of xmrb
+xmrb1 VBL  RB   rbm VSS sg13_hv_nmos w=0.5u l=35u ng=1 ; filter resistor, half 1 (14x weaker than xmrbd in all)
+xmrb2 rbm  RB   vbr VSS sg13_hv_nmos w=0.5u l=35u ng=1 ; half 2
+* I_rb: a UN copy of nl (15.6 nA) into the PMOS diode pb, 16 UP in series on pb
+xmbq  pb   nl   VSS VSS sg13_hv_nmos w=2u l=4u ng=1    ; UN 15.6 nA
+xmbd  pb   pb   VDD VDD sg13_hv_pmos w=2u l=4u ng=1    ; UP diode at 15.6 nA
+xmb01 RB   pb   b01 VDD sg13_hv_pmos w=2u l=4u ng=1    ; UP stack 1/16 -> 1 nA into RB
+xmb02 b01  pb   b02 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 2/16
+xmb03 b02  pb   b03 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 3/16
+xmb04 b03  pb   b04 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 4/16
+xmb05 b04  pb   b05 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 5/16
+xmb06 b05  pb   b06 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 6/16
+xmb07 b06  pb   b07 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 7/16
+xmb08 b07  pb   b08 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 8/16
+xmb09 b08  pb   b09 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 9/16
+xmb10 b09  pb   b10 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 10/16
+xmb11 b10  pb   b11 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 11/16
+xmb12 b11  pb   b12 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 12/16
+xmb13 b12  pb   b13 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 13/16
+xmb14 b13  pb   b14 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 14/16
+xmb15 b14  pb   b15 VDD sg13_hv_pmos w=2u l=4u ng=1    ; 15/16
+xmb16 b15  pb   VDD VDD sg13_hv_pmos w=2u l=4u ng=1    ; 16/16
+xcf1  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 1/8 (0.94 pF)
+xcf2  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 2/8 (0.94 pF)
+xcf3  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 3/8 (0.94 pF)
+xcf4  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 4/8 (0.94 pF)
+xcf5  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 5/8 (0.94 pF)
+xcf6  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 6/8 (0.94 pF)
+xcf7  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 7/8 (0.94 pF)
+xcf8  VBL  VSS  cap_cmim w=25u l=25u                  ; C_VBL 8/8 (0.94 pF)
 .ends bias

@@ -1,10 +1,11 @@
 * csa: charge-sensitive amplifier core, telescopic cascode, inverting.
 * IN    detector node (gate of the NMOS input device)
 * OUTHI high-impedance output (drives the source follower in sf_buffer)
-* IBCSA 5 uA sunk from this pin by the bias block; mirrored x20 to 100 uA
+* IBCSA gate bias of the PMOS load (filtered, from a 5 uA unit diode in the
+*       bias block; mirrored x20 to 100 uA); at VDD while EN is low
 * Signal: charge out of IN pulls IN down, OUTHI goes up.
-* Current: 100 uA in the input branch, 5 uA in the IBCSA diode, about
-* 8 uA in the two cascode bias branches (113 uA from VDD at tt).
+* Current: 100 uA in the input branch, about 8 uA in the two cascode bias
+* branches.
 * Open-loop gain about 100 dB; loop crossover 1.5..1.9 MHz with the
 * 5 pF detector, 150 fF Cf and 3 pF Cz on CSAOUT (phase margin 73..78 deg, design-time
 * decks; the channel run gives 74.8 deg at tt with Cz = 2.85 pF, N = 19).
@@ -27,7 +28,7 @@ xm2  OUTHI VCN nd1 VSS sg13_hv_nmos w=200u l=8u ng=20
 * above the NMOS side, so short L costs no gain ----
 xm3  OUTHI VCP np3 VDD sg13_hv_pmos w=300u l=1u ng=30
 
-* ---- PMOS load: 20 units of the IBCSA diode unit, 5 uA each ----
+* ---- PMOS load: 20 units of the bias block's diode unit, 5 uA each ----
 * unit w=30u l=8u: Vov about 0.28 V so the load gm (0.6 mS total) stays
 * well below the input gm (2.3 mS): low load noise; long L for 1/f and ro.
 xml1  np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
@@ -51,28 +52,32 @@ xml18 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 xml19 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 xml20 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 
-* ---- IBCSA diode: the mirror's unit, 5 uA ----
-xmd  IBCSA IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
-
 * ---- compensation: Cc on OUTHI sets the loop crossover,
 * gm1*beta/(2*pi*C_OUTHI) with beta = Cf/(Cf+Cdet+Cin) ~ 0.021, well
 * below the follower's pole (about 15 MHz with 3 pF on CSAOUT) ----
 xcc1 OUTHI VSS cap_cmim w=30u l=30u
 xcc2 OUTHI VSS cap_cmim w=30u l=30u
 
-* ---- load gate decoupling: the 20 load gates sit directly on the IBCSA
-* diode (its 1/gm, about 33 kohm, with ~18 pF gives a corner near 270 kHz).
-* An rppd series filter (1 Mohm) was tried and raised ENC from 164 to
-* 196 e-: its own thermal noise at the shaper band exceeds the diode's
-* (docs/notes/front.md). The caps hold Vsg against VDD ripple.
-xcfl1 VDD IBCSA cap_cmim w=30u l=30u
-xcfl2 VDD IBCSA cap_cmim w=30u l=30u
+* ---- load gate decoupling: C_LG of the bias block's load-gate filter
+* (bias.sp: a current-biased MOS resistor from the load unit's diode;
+* 48..84 Hz over the corners with these 19.2 pF and 7.6 pF of gates) ----
+xcfl1 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 1/8 (2.4 pF), to VDD
+xcfl2 VDD IBCSA cap_cmim w=40u l=40u ; 2/8
+xcfl3 VDD IBCSA cap_cmim w=40u l=40u ; 3/8
+xcfl4 VDD IBCSA cap_cmim w=40u l=40u ; 4/8
+xcfl5 VDD IBCSA cap_cmim w=40u l=40u ; 5/8
+xcfl6 VDD IBCSA cap_cmim w=40u l=40u ; 6/8
+xcfl7 VDD IBCSA cap_cmim w=40u l=40u ; 7/8
+xcfl8 VDD IBCSA cap_cmim w=40u l=40u ; 8/8
 
 * ---- cascode bias branch N: one more unit (5 uA) into a stack of an
 * input replica (1/20 of M1's width: same current density, so its Vgs
 * equals IN's) and a cascode replica (1/20 of M2). VCN = Vgs1 + Vgs2, so
 * M1's drain sits at about Vgs1 (= IN): M1 is saturated at every corner.
-xmbp  VCN IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
+* VCN is not filtered: a MOS-resistor filter with 5.4 pF on it cut the
+* charge gain by 2% (VCN then follows nd1 through M2's Cgs). This branch
+* gives about 30 e- at tt (xmbp, xmbn2, xmbn1).
+xmbp VCN IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3 ; on the filtered gate: the bias chain stays off VCN
 xmbn2 VCN VCN nbm VSS sg13_hv_nmos w=10u l=8u ng=1
 xmbn1 nbm nbm VSS VSS sg13_hv_nmos w=60u l=1u ng=6
 * ---- cascode bias branch P: an NMOS copy of the input replica at half
