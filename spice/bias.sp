@@ -146,15 +146,14 @@ xmk1e dl   ncas kc1e VSS sg13_hv_nmos w=2u l=1u ng=1 ; cascode 5
 * IBCSA, since every device of this chain (the IREF diode, xmp1, xmn0, the
 * five sinks, xmdl) reaches the CSA's input branch times 20. Filter resistor
 * xmr: a PMOS at Vds = 0, gate from the replica diode xmrd at I_r = 2 nA,
-* 7x weaker: R = 7*UT/I_r, 71..124 Mohm over the corners; with C_LG in
-* csa.sp (19.2 pF, and 7.6 pF of gates) the corner is 48..84 Hz. EN low:
-* IBCSA and RG pulled to VDD (loads and cascode bias off, nothing floats);
+* 7x weaker: R = 7*UT/I_r, 109..146 Mohm over the corners; with C_LG in
+* csa.sp (19.2 pF, and 7.6 pF of gates) the corner is 40..55 Hz. EN low:
+* IBCSA pulled to VDD, RG held by xmrd and I_r (loads and cascode bias off);
 * at wake-up IBCSA is above dl, so xmr turns hard on.
 xmdl  dl   dl   VDD VDD sg13_hv_pmos w=30u l=8u ng=3  ; the CSA load unit as diode, 5 uA
-xmrd  RG   RG   dl  dl  sg13_hv_pmos w=1u l=10u ng=1  ; replica diode at I_r, gate of xmr
-xmr   IBCSA RG  dl  dl  sg13_hv_pmos w=0.5u l=35u ng=1 ; filter resistor, 7x weaker than xmrd; own well at dl
+xmrd  RG   RG   dl  dl  sg13_hv_pmos w=4u l=2u ng=1   ; replica diode at I_r, gate of xmr
+xmr   IBCSA RG  dl  dl  sg13_hv_pmos w=2u l=7u ng=1   ; filter resistor, 7x weaker than xmrd; own well at dl
 xsul  IBCSA ENI VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: load gates to VDD
-xsur  RG   ENI  VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; EN low: xmr's gate to VDD
 xmi01 RG nl r01 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/16 on nl: 0.98 nA of I_r
 xmi02 r01 nl r02 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/16
 xmi03 r02 nl r03 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/16

@@ -60,7 +60,7 @@ xcc2 OUTHI VSS cap_cmim w=30u l=30u
 
 * ---- load gate decoupling: C_LG of the bias block's load-gate filter
 * (bias.sp: a current-biased MOS resistor from the load unit's diode;
-* 48..84 Hz over the corners with these 19.2 pF and 7.6 pF of gates) ----
+* 40..55 Hz over the corners with these 19.2 pF and 7.6 pF of gates) ----
 xcfl1 VDD IBCSA cap_cmim w=40u l=40u ; C_LG 1/8 (2.4 pF), to VDD
 xcfl2 VDD IBCSA cap_cmim w=40u l=40u ; 2/8
 xcfl3 VDD IBCSA cap_cmim w=40u l=40u ; 3/8
