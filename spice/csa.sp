@@ -5,9 +5,9 @@
 * Signal: charge out of IN pulls IN down, OUTHI goes up.
 * Current: 100 uA in the input branch, 5 uA in the IBCSA diode, about
 * 8 uA in the two cascode bias branches (113 uA from VDD at tt).
-* Open-loop gain about 100 dB; loop crossover 1.5..1.9 MHz with the
-* 5 pF detector, 150 fF Cf and 3 pF Cz on CSAOUT (phase margin 73..78 deg, design-time
-* decks; the channel run gives 74.8 deg at tt with Cz = 2.85 pF, N = 19).
+* Open-loop gain about 100 dB; loop crossover 2.2..2.9 MHz with the
+* 5 pF detector, 150 fF Cf and 2.85 pF Cz on CSAOUT, phase margin
+* 69..72 deg (whole channel, 100 pA, tt and both ends at slow and fast).
 
 .subckt csa IN OUTHI IBCSA VDD VSS
 
@@ -56,9 +56,10 @@ xmd  IBCSA IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 
 * ---- compensation: Cc on OUTHI sets the loop crossover,
 * gm1*beta/(2*pi*C_OUTHI) with beta = Cf/(Cf+Cdet+Cin) ~ 0.021, well
-* below the follower's pole (about 15 MHz with 3 pF on CSAOUT) ----
+* below the follower's pole (about 15 MHz with 3 pF on CSAOUT).
+* One unit, not two: the loop's gain at the reset's frequencies holds IN
+* (charge lost to Cin/(A*Cf) at 10 nA); margin 69..72 deg ----
 xcc1 OUTHI VSS cap_cmim w=30u l=30u
-xcc2 OUTHI VSS cap_cmim w=30u l=30u
 
 * ---- load gate decoupling: the 20 load gates sit directly on the IBCSA
 * diode (its 1/gm, about 33 kohm, with ~18 pF gives a corner near 270 kHz).

@@ -1,25 +1,27 @@
 * reset_pz: continuous reset Mf, feedback capacitor Cf, and the pole-zero
-* copy Mz = N*Mf, Cz = N*Cf, N = 19, as separate unit instances (each
-* instance draws its own mismatch). N = 19, not the plan's 20: the first channel
-* runs gave 20.4..20.6 mV/fC at tt and 23.0..23.3 at fast (limit 23), 18.5 at
-* slow/85 C; 19/20 centres that spread on the 17..23 window (gain is N/C times
-* ratios; C would also move the peaking time, already 7.3 us at slow/85 C).
+* copy Mz = N*Mf, Cz = N*Cf as separate unit instances (each instance
+* draws its own mismatch): 19 Mz and 19 Cz units; Cf and Mf are the unit
+* at 98.3%, so N = 19.33 and the gain centres at 19.7 mV/fC at tt
+* (19.4 with N = 19; docs/design-notes.md).
 * CSAOUT follower output (sources and wells of Mf/Mz, bottom plates)
 * IN     detector node (Mf drain, Cf top plate)
 * SUM1   shaper virtual ground (Mz drains, Cz top plates)
 * VGF    gate of Mf/Mz, from a replica of one Mf unit in the bias block
 * VDD    no device connects to it here (kept from the port list)
 * Units: cap_cmim w=l=10u is 150 fF (+1.6 fF of edge); PMOS w=34u l=10u
-* ng=4 is 340 um^2 >= 330 um^2, 1 sigma about 0.8% in current (DR11).
+* ng=4 is 340 um^2 >= 330 um^2 (Mf 334 um^2), 1 sigma about 0.8% (DR11).
 * Bottom plates (MINUS) on CSAOUT, the low-impedance node.
 
 .subckt reset_pz CSAOUT IN SUM1 VGF VDD
 
-* ---- Cf: one unit, sets the charge gain Q/Cf (0.33 V at 50 fC) ----
-xcf   IN CSAOUT cap_cmim w=10u l=10u
-* ---- Mf: one unit, source and well at CSAOUT, weak inversion at the
-* leakage current; carries the detector leakage and returns the charge ----
-xmf   IN VGF CSAOUT CSAOUT sg13_hv_pmos w=34u l=10u ng=4
+* ---- Cf: the unit at 98.3% of its area (149.0 fF): Cz/Cf = 19.33 at
+* every cap corner (the edge term is not scaled), so the gain centres at
+* 19.7 mV/fC; CSAOUT steps Q/Cf (0.34 V at 50 fC) ----
+xcf   IN CSAOUT cap_cmim w=9.915u l=9.915u
+* ---- Mf: the unit at the same 98.3% of its width, so Mz/Mf = 19.33 =
+* Cz/Cf; source and well at CSAOUT, weak inversion at the leakage
+* current; carries the detector leakage and returns the charge ----
+xmf   IN VGF CSAOUT CSAOUT sg13_hv_pmos w=33.42u l=10u ng=4
 
 * ---- Cz = 19 units of Cf, CSAOUT to SUM1 ----
 xcz1  SUM1 CSAOUT cap_cmim w=10u l=10u
