@@ -5,7 +5,7 @@
 * Signal: charge out of IN pulls IN down, OUTHI goes up.
 * Current: 100 uA in the input branch, 5 uA in the IBCSA diode, about
 * 8 uA in the two cascode bias branches (113 uA from VDD at tt).
-* Open-loop gain about 100 dB; loop crossover 2.2..2.9 MHz with the
+* Open-loop gain about 100 dB; loop crossover 2.1..2.9 MHz with the
 * 5 pF detector, 150 fF Cf and 2.85 pF Cz on CSAOUT, phase margin
 * 69..72 deg (whole channel, 100 pA, tt and both ends at slow and fast).
 
