@@ -5,9 +5,9 @@
 * Signal: charge out of IN pulls IN down, OUTHI goes up.
 * Current: 100 uA in the input branch, 5 uA in the IBCSA diode, about
 * 8 uA in the two cascode bias branches (113 uA from VDD at tt).
-* Open-loop gain about 100 dB; loop crossover 2.1..2.9 MHz with the
-* 5 pF detector, 150 fF Cf and 2.85 pF Cz on CSAOUT, phase margin
-* 69..72 deg (whole channel, 100 pA, tt and both ends at slow and fast).
+* Open-loop gain about 100 dB; loop crossover 4.3..6.0 MHz with the
+* 5 pF detector, 149 fF Cf and 2.9 pF Cz on CSAOUT, phase margin
+* 71..74 deg (whole channel, 100 pA, tt and both ends at slow and fast).
 
 .subckt csa IN OUTHI IBCSA VDD VSS
 
@@ -56,10 +56,10 @@ xmd  IBCSA IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 
 * ---- compensation: Cc on OUTHI sets the loop crossover,
 * gm1*beta/(2*pi*C_OUTHI) with beta = Cf/(Cf+Cdet+Cin) ~ 0.021, well
-* below the follower's pole (about 15 MHz with 3 pF on CSAOUT).
-* One unit, not two: the loop's gain at the reset's frequencies holds IN
-* (charge lost to Cin/(A*Cf) at 10 nA); margin 69..72 deg ----
-xcc1 OUTHI VSS cap_cmim w=30u l=30u
+* below the follower's pole. 0.34 pF, not 2.7: a fast loop holds IN
+* while Mf resets at 10 nA (charge lost to Cin/(A*Cf) there); crossover
+* 4.3..6.0 MHz, margin 71..74 deg, below -9 dB from 3x crossover up ----
+xcc1 OUTHI VSS cap_cmim w=15u l=15u
 
 * ---- load gate decoupling: the 20 load gates sit directly on the IBCSA
 * diode (its 1/gm, about 33 kohm, with ~18 pF gives a corner near 270 kHz).
