@@ -54,9 +54,9 @@ xml20 np3 IBCSA VDD VDD sg13_hv_pmos w=30u l=8u ng=3
 
 * ---- compensation: Cc on OUTHI sets the loop crossover,
 * gm1*beta/(2*pi*C_OUTHI) with beta = Cf/(Cf+Cdet+Cin) ~ 0.021, well
-* below the follower's pole (about 15 MHz with 3 pF on CSAOUT) ----
-xcc1 OUTHI VSS cap_cmim w=30u l=30u
-xcc2 OUTHI VSS cap_cmim w=30u l=30u
+* below the follower's pole. 0.34 pF, not 2.7: a fast loop holds IN
+* while Mf resets at 10 nA; crossover 4.3..6.0 MHz, margin 71..74 deg ----
+xcc1 OUTHI VSS cap_cmim w=15u l=15u
 
 * ---- load gate decoupling: C_LG of the bias block's load-gate filter
 * (bias.sp: a current-biased MOS resistor from the load unit's diode;
