@@ -129,11 +129,14 @@ xc32 SUM3 OUT cap_cmim w=17.8u l=17.8u
 xc33 SUM3 OUT cap_cmim w=17.8u l=17.8u
 xc34 SUM3 OUT cap_cmim w=17.8u l=17.8u
 
-* ---- ICONf1: V1 -> SUM1, "+", one-sided (idle 5 nA at its output) ----
-* input side: Ib + I0a = 0.25 + 0.05 uA; reference side Ib + I0b = 4 uA
-* (I0b >= the largest IR = 0.6 V / 196 kohm)
+* ---- ICONf1: V1 -> SUM1, "+", one-sided (idle 10 nA at its output) ----
+* the idle keeps S1 linear up to about 20 mV above VR1 (4 sigma of a 2 mV
+* offset plus the idle's own spread); the signal (V1 falling) only adds sink
+* input side Ib + I0a = 0.25 + 0.1 uA: M2a idles at I0a = 100 nA, so the
+* X node's own 1/(gm2*A) stays far below R at any idle it may take
 xf1sa  F1XA  IBICON VDD VDD sg13_hv_pmos w=2u l=8u ng=1
-xf1si  F1XA  IBICON VDD VDD sg13_hv_pmos w=0.4u l=8u ng=1
+xf1si  F1XA  IBICON VDD VDD sg13_hv_pmos w=0.8u l=8u ng=1
+* reference side Ib + I0b = 4 uA (I0b >= the largest IR = 0.6 V / 196 kohm)
 xf1sb  F1XB  IBICON VDD VDD sg13_hv_pmos w=32u l=8u ng=16
 xf1m1a F1DA  V1  F1XA F1XA sg13_hv_pmos w=40u l=1u ng=4
 xf1m1b F1DB  VR1 F1XB F1XB sg13_hv_pmos w=40u l=1u ng=4
@@ -155,22 +158,12 @@ xf1m2a7  F1YA F1DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xf1m2a8  F1YA F1DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xf1m2a9  F1YA F1DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xf1m2a10 F1YA F1DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-* reference-side M2: not mirrored, carries I0b - IR (0.4..4 uA)
+* reference-side M2: not mirrored, carries I0b + IR (0.8..4 uA)
 xf1m2b F1XB F1DB VSS VSS sg13_hv_nmos w=10u l=4u ng=5
 * the resistor: one unit segment
 xf1r   F1XA F1XB VSS rppd w=0.5u l=377u
-* output unit: sinks (I0a + IR)/10 from SUM1
+* output unit: sinks (I0a - IR)/10 from SUM1
 xf1o   SUM1 F1DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-* anti-latch: ICONf1 alone can only sink, so with V1 above VR1 S1 had no DC
-* feedback and the channel's DC point and its wake-up latched with V1 at VDD.
-* The reference side's M2b carries I0b + (V1 - VR1)/R; a 1/5 unit copies it
-* (about 0.75 uA at rest, a hand estimate) against a 1 uA threshold source; only the excess (V1 more
-* than about 0.25 V above VR1) flows in the PMOS diode and is sourced into SUM1.
-* Off in normal operation (V1 <= VR1), so it adds no noise on SUM1.
-xf1lm  F1Q  F1DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xf1lt  F1Q  IBICON VDD VDD sg13_hv_pmos w=8u l=8u ng=4
-xf1ld  F1Q  F1Q  VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-xf1lo  SUM1 F1Q  VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 
 * ---- ICONf2: V2 -> SUM2, "+" ----
 xf2p  V2 VBL F2XA F2XB F2DA F2DB IBICON NB VCN VDD VSS icon_pair ns=6
