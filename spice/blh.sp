@@ -7,21 +7,21 @@
 * (DC transresistance RT ~ +8.7 Mohm from current into SUM1 to OUT).
 *   T_BLH = Ch / (RT * Gm1 * Gvi),  Gm1 = 2 / (1024 * (Rd + 2/gm)),
 *   Gvi = 1 / (n * R2 * 8)   (n: body-effect factor of the NMOS followers)
-* Every term is rppd, cap_cmim or a unit ratio, none follows the leakage.
-* The output is linear in VH: I_sink = (I_fy + (VH - VBL)/(n*R2)) / 8 (I_fy = 125 nA) for
-* sinking up to ~250 nA; a fixed PMOS pedestal of 15.6 nA is sourced into SUM1,
-* so the net output runs from -15.6 nA (source) to > +230 nA (sink) and its idle
-* devices carry about N*I_leak + 11 nA and 15.6 nA.
+* No term follows the leakage. T_BLH ~ cap_cmim * (Rd + 2/gm): Rd (rppd) and 2/gm
+* (n*UT/I, I from IBBLH) share the sum about equally, so UT rising with temperature
+* offsets rppd*cap_cmim falling (fast, 85 C) and the reverse at slow, -40 C.
+* The output is linear in VH: I_sink = (I_fy + (VH - VBL)/(n*R2)) / 8 (I_fy = 125 nA),
+* from 0 at the floor (VH about 60 mV below VBL) to about 260 nA; a PMOS pedestal of
+* 20.8 nA is sourced into SUM1. Budget (sigma of the offset at V1 2 mV, 1 nA at SUM1):
+*   pedestal 20.8 nA >= ICONf1's idle 10 nA + 4 sigma of idle spread and offset (6 nA)
+*   sink 260 nA >= N x 10 nA (190 nA) + pedestal + 4 sigma
 *
-* Measured (ideal shaper stand-in, tt): T_BLH 3.65/3.61/3.33 ms at 0.2/2/200 nA into
-* SUM1, phase margin ~90 deg; ss 4.47..4.04 ms, ff 2.95..2.65 ms (T ~ rppd*cap_cmim).
-*
-* Large-signal wake-up (EN low -> high): VH is preset to VDD while ENB is high
-* (BLH sinks hard, OUT is driven low). A current comparator (OUT below VBL by
-* more than ~0.2 V) then pulls VH down at a limited 16 nA until OUT comes back
-* within 0.2 V; the last 0.2 V settle linearly with T_BLH. Positive pulses and
-* their ~4 mV undershoot never trip it, so normal operation stays linear.
-* ENB high: OUT held at VSS by Mclamp, VH preset to VDD, output mirror off.
+* Wake-up: while ENB is high VH is preset to about the middle of its span (one
+* NMOS diode fed from VDD), OUT is held at VSS. After EN rises a soft two-way boost,
+* at most about 15 nA into Ch, runs while OUT is more than about 0.15 V from VBL:
+* down (OUT low) at once, up (OUT high) only after about 40 us, so that the pulses
+* never trigger it. The down boost flows through a copy of the output sink, so it
+* fades as the sink nears zero and never takes VH past the floor.
 *
 * Unit devices (separate instances for every matched unit, never m=):
 *   UP = sg13_hv_pmos w=2u l=4u   UN = sg13_hv_nmos w=2u l=4u
@@ -42,41 +42,51 @@ xmpn06 mpn_6 IBBLH mpn_5 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 6/8
 xmpn07 mpn_7 IBBLH mpn_6 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 7/8
 xmpn08 nb IBBLH mpn_7 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 8/8
 xmnb  nb nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode at 125 nA, gate nb
-* 15.6 nA into the PMOS bias diode psl (pedestal bias)
-xmnl01 psl nb mnl_1 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/8 of nb -> 15.6 nA
-xmnl02 mnl_1 nb mnl_2 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/8
-xmnl03 mnl_2 nb mnl_3 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/8
-xmnl04 mnl_3 nb mnl_4 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/8
-xmnl05 mnl_4 nb mnl_5 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/8
-xmnl06 mnl_5 nb mnl_6 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/8
-xmnl07 mnl_6 nb mnl_7 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 7/8
-xmnl08 mnl_7 nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/8
-xmpsl psl psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode at 15.6 nA, gate psl
+* 20.8 nA into the PMOS bias diode psl (pedestal and up-boost bleed)
+xmnl01 psl nb mnl_1 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/6 of nb -> 20.8 nA
+xmnl02 mnl_1 nb mnl_2 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/6
+xmnl03 mnl_2 nb mnl_3 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/6
+xmnl04 mnl_3 nb mnl_4 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/6
+xmnl05 mnl_4 nb mnl_5 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/6
+xmnl06 mnl_5 nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/6
+xmpsl psl psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode at 20.8 nA, gate psl
 * 125 nA into the PMOS bias diode ps (follower biases): the followers' voltage noise
 * n*UT*sqrt(2q/I) across R2 is the BLH's main noise at SUM1, so they run at 125 nA
 xmns  ps nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy of nb: 125 nA
 xmps  ps ps VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode at 125 nA, gate ps
 
 * ---- gm1: degenerated PMOS pair, OUT against VBL ---------------------------
-xmta01 mta_1 IBBLH VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP stack 1/4: 250 nA tail of the OUT side
-xmta02 mta_2 IBBLH mta_1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
-xmta03 mta_3 IBBLH mta_2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
-xmta04 sa IBBLH mta_3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
-xmtb01 mtb_1 IBBLH VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP stack 1/4: 250 nA tail of the VBL side
-xmtb02 mtb_2 IBBLH mtb_1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/4
-xmtb03 mtb_3 IBBLH mtb_2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/4
-xmtb04 sb IBBLH mtb_3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/4
-xma   da OUT sa sa sg13_hv_pmos w=8u l=2u ng=2 ; OUT input, wide for gm ~ 8 uS at 250 nA (2/gm ~ 0.25 Mohm of Rd')
+xmta01 mta_1 IBBLH VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP stack 1/10: 100 nA tail of the OUT side
+xmta02 mta_2 IBBLH mta_1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/10
+xmta03 mta_3 IBBLH mta_2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/10
+xmta04 mta_4 IBBLH mta_3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/10
+xmta05 mta_5 IBBLH mta_4 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 5/10
+xmta06 mta_6 IBBLH mta_5 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 6/10
+xmta07 mta_7 IBBLH mta_6 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 7/10
+xmta08 mta_8 IBBLH mta_7 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 8/10
+xmta09 mta_9 IBBLH mta_8 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 9/10
+xmta10 sa IBBLH mta_9 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 10/10
+xmtb01 mtb_1 IBBLH VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP stack 1/10: 100 nA tail of the VBL side
+xmtb02 mtb_2 IBBLH mtb_1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/10
+xmtb03 mtb_3 IBBLH mtb_2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/10
+xmtb04 mtb_4 IBBLH mtb_3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/10
+xmtb05 mtb_5 IBBLH mtb_4 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 5/10
+xmtb06 mtb_6 IBBLH mtb_5 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 6/10
+xmtb07 mtb_7 IBBLH mtb_6 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 7/10
+xmtb08 mtb_8 IBBLH mtb_7 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 8/10
+xmtb09 mtb_9 IBBLH mtb_8 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 9/10
+xmtb10 sb IBBLH mtb_9 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 10/10
+xma   da OUT sa sa sg13_hv_pmos w=8u l=2u ng=2 ; OUT input, weak inversion: 2/gm ~ 0.67 Mohm at 100 nA
 xmb   db VBL sb sb sg13_hv_pmos w=8u l=2u ng=2 ; VBL input, matched to Ma
-xrd   sa sb VSS rppd w=0.5u l=116u b=19 ; Rd ~ 1.19 Mohm: linear range +-0.35 V, sets Gm1 with the 1/1024
-xmda1 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 1/4 of the OUT side (62.5 nA each)
-xmda2 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 2/4 of the OUT side (62.5 nA each)
-xmda3 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 3/4 of the OUT side (62.5 nA each)
-xmda4 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 4/4 of the OUT side (62.5 nA each)
-xmdb1 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 1/4 of the VBL side (62.5 nA each)
-xmdb2 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 2/4 of the VBL side (62.5 nA each)
-xmdb3 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 3/4 of the VBL side (62.5 nA each)
-xmdb4 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 4/4 of the VBL side (62.5 nA each)
+xrd   sa sb VSS rppd w=0.5u l=116u b=11 ; Rd ~ 0.72 Mohm, about half of Rd + 2/gm: UT's +T against rppd*cap_cmim
+xmda1 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 1/4 of the OUT side (25 nA each)
+xmda2 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 2/4 of the OUT side (25 nA each)
+xmda3 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 3/4 of the OUT side (25 nA each)
+xmda4 da da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 4/4 of the OUT side (25 nA each)
+xmdb1 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 1/4 of the VBL side (25 nA each)
+xmdb2 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 2/4 of the VBL side (25 nA each)
+xmdb3 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 3/4 of the VBL side (25 nA each)
+xmdb4 db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 4/4 of the VBL side (25 nA each)
 
 * ---- 1/1024 in two mirror stages of 1/32 (4 units in parallel -> 8 in series)
 * VBL side: sources I_b/1024 into VH
@@ -121,7 +131,7 @@ xma305 ma3_5 pa2 ma3_4 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 5/8
 xma306 ma3_6 pa2 ma3_5 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 6/8
 xma307 ma3_7 pa2 ma3_6 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 7/8
 xma308 na3 pa2 ma3_7 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 8/8
-xmna3 na3 na3 VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode at I_a/1024 (0.24 nA)
+xmna3 na3 na3 VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode at I_a/1024 (0.1 nA)
 xmna4 VH  na3 VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN 1:1, sinks I_a/1024 from VH
 
 * ---- hold capacitor Ch = 8 x 1.26 pF ---------------------------------------
@@ -134,41 +144,48 @@ xch6 VH VSS cap_cmim w=29u l=29u ; Ch unit 6/8 (1.26 pF)
 xch7 VH VSS cap_cmim w=29u l=29u ; Ch unit 7/8 (1.26 pF)
 xch8 VH VSS cap_cmim w=29u l=29u ; Ch unit 8/8 (1.26 pF)
 
-* ---- wake-up comparator: OUT more than ~0.2 V below VBL -> pull VH down ---
-xmcz1 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 1/4 of the VBL side: pulls z down with I_b (250 nA)
-xmcz2 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 2/4 of the VBL side: pulls z down with I_b (250 nA)
-xmcz3 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 3/4 of the VBL side: pulls z down with I_b (250 nA)
-xmcz4 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 4/4 of the VBL side: pulls z down with I_b (250 nA)
-xmcp01 mcp_1 IBBLH VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP stack 1/8: 125 nA pulls z up; z rises once I_b < 125 nA
-xmcp02 mcp_2 IBBLH mcp_1 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 2/8
-xmcp03 mcp_3 IBBLH mcp_2 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 3/8
-xmcp04 mcp_4 IBBLH mcp_3 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 4/8
-xmcp05 mcp_5 IBBLH mcp_4 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 5/8
-xmcp06 mcp_6 IBBLH mcp_5 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 6/8
-xmcp07 mcp_7 IBBLH mcp_6 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 7/8
-xmcp08 z IBBLH mcp_7 VDD sg13_hv_pmos w=2u l=4u ng=1 ; 8/8
+* ---- wake-up boost, down: OUT more than ~0.15 V below VBL -> pull VH down ----
+xmcz1 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 1/4 of the VBL side: pulls z down with I_b (100 nA at rest)
+xmcz2 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 2/4
+xmcz3 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 3/4
+xmcz4 z db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 4/4
+xmcp  z psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP on psl: 20.8 nA pulls z up; z rises once I_b < 20.8 nA
 xcz   z VSS cap_cmim w=10u l=10u ; 150 fF on the boost node z
-* soft boost: z carries an NMOS diode, so only the excess 125 nA - I_b flows in it
-* (continuously, no rail-to-rail node): the first cut's switch, driven rail to rail
-* by a current comparison, stopped the channel's wake-up with 'timestep too small'
-* at its hand-over (tt and other corners). The 8-stack below mirrors (125 nA - I_b)/8,
-* at most 15.6 nA, out of VH while OUT is more than about 0.2 V below VBL.
-xmczd z z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode: takes the excess of the 125 nA source over I_b
-xmbl01 VH z mbl_1 VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN stack 1/8 on the z diode: boost (125 nA - I_b)/8 <= 15.6 nA (1.5 V/ms on Ch)
-xmbl02 mbl_1 z mbl_2 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 2/8
-xmbl03 mbl_2 z mbl_3 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 3/8
-xmbl04 mbl_3 z mbl_4 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/8
-xmbl05 mbl_4 z mbl_5 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/8
-xmbl06 mbl_5 z mbl_6 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/8
-xmbl07 mbl_6 z mbl_7 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 7/8
-xmbl08 mbl_7 z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/8
+xmczd1 z z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 1/4: takes the excess 20.8 nA - I_b (soft, no rail-to-rail node)
+xmczd2 z z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 2/4
+xmczd3 z z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 3/4
+xmczd4 z z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode unit 4/4
+xmbf  VH g2 mbl_0 VSS sg13_hv_nmos w=4u l=2u ng=1 ; floor limit: copy of the output unit, passes at most I_sink
+xmbl1 mbl_0 z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 1/3 on z: boost 3/4 of the excess, <= 15.6 nA
+xmbl2 mbl_0 z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 2/3
+xmbl3 mbl_0 z VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 3/3
+
+* ---- wake-up boost, up: OUT more than ~0.15 V above VBL for > ~40 us -> push VH up ----
+xmuz1 zu da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 1/4 of the OUT side: pulls zu down with I_a
+xmuz2 zu da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 2/4
+xmuz3 zu da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 3/4
+xmuz4 zu da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 4/4
+xmup1 zu psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP on psl 1/2: 41.6 nA pulls zu up
+xmup2 zu psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP on psl 2/2
+xczu  zu VSS cap_cmim w=10u l=10u ; 150 fF on zu
+xmuzd zu zu VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN diode: takes the excess 41.6 nA - I_a
+xmuw  w zu VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN 1:1 on zu: the excess out of w
+xmwb  w psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; bleed 20.8 nA into w: the boost starts once I_a < 20.8 nA
+xcw   w VDD cap_cmim w=31u l=31u ; 1.4 pF: w needs ~40 us of full excess to reach the diode (pulses last ~10 us)
+xmwd1 w w VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode unit 1/4 on w: carries the excess beyond the bleed
+xmwd2 w w VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode unit 2/4
+xmwd3 w w VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode unit 3/4
+xmwd4 w w VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode unit 4/4
+xmwo1 VH w VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP copy 1/3: up boost into VH, at most 3/4 of 20.8 nA
+xmwo2 VH w VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP copy 2/3
+xmwo3 VH w VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP copy 3/3
 
 * ---- V-to-I: X follows VH, Y follows VBL, R2 between them -----------------
 xm1x  dx VH X VSS sg13_hv_nmos w=8u l=2u ng=2 ; X follower, 125 nA, weak inversion for gm; matched to M1y
 xmfx  dx ps VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP, 125 nA drain load of M1x
 xm2x  X dx VDD VDD sg13_hv_pmos w=8u l=2u ng=2 ; X shunt: sources up to ~2 uA into R2
 xmsx1 X nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 1/3 of nb: 375 nA sink at X, so M2x stays on
-xmsx2 X nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 2/3 (at 10 pA, I_R = 8*2.2 nA - 125 nA ~ -108 nA: X sinks it)
+xmsx2 X nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 2/3 (at 10 pA I_R is about 8*10 nA - 125 nA = -45 nA: X sinks it)
 xmsx3 X nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy 3/3
 xccx  dx VSS cap_cmim w=10u l=10u ; 150 fF: X loop compensation (dominant pole of the X follower loop)
 xr2   X Y VSS rppd w=0.5u l=72u b=9 ; R2 ~ 375 kohm: 1.6 uA at VH - VBL ~ 0.8 V (10 nA leakage)
@@ -191,11 +208,8 @@ xm2y6 Y g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; Y shunt unit 6/8: carries I_fy 
 xm2y7 Y g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; Y shunt unit 7/8: carries I_fy + I_R
 xm2y8 Y g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; Y shunt unit 8/8: carries I_fy + I_R
 xm3   SUM1 g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; output unit: sinks (I_fy + I_R)/8 from SUM1
-* pedestal sourced into SUM1: one UP unit on the psl diode, 15.6 nA. It must exceed
-* the one-sided ICONf1's idle sink (about 5 nA, +-2 nA with its mirror spread) plus
-* the offsets of the chain, or the loop ends at its bottom stop with OUT below VBL
-* (a 2 nA pedestal left OUT 35 mV low at tt, 100 pA, with VH at its floor).
-xmpd  SUM1 psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP 1:1 of psl: 15.6 nA pedestal
+* pedestal sourced into SUM1 (budget in the header)
+xmpd  SUM1 psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP 1:1 of psl: 20.8 nA pedestal
 
 * ---- power-down (ENB high) --------------------------------------------------
 xmclp OUT ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; holds OUT at VSS
@@ -203,5 +217,7 @@ xmdyo g2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; output mirror gate to VSS:
 xmdyf dy ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; level-shift gate to VSS too: else Mls (gate dy near VDD) fought the g2 pull-down, 231 uA of standby current
 xmiep enbn ENB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; local inverter of ENB (gate of the preset switch)
 xmien enbn ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; local inverter pull-down
-xmpre VH enbn VDD VDD sg13_hv_pmos w=1u l=4u ng=1 ; presets VH to VDD; long L for low off leakage into Ch
+xmpre VH enbn VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 ; preset source, about 1 uA while ENB is high; long L: little off leakage into Ch
+xmprs VH ENB vpr VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; preset switch to the diode, off while EN is high
+xmprd vpr vpr VSS VSS sg13_hv_nmos w=1u l=14u ng=1 ; preset diode: VH about VBL + 0.35 V, the middle of the span
 .ends blh
