@@ -164,6 +164,11 @@ xf1m2b F1XB F1DB VSS VSS sg13_hv_nmos w=10u l=4u ng=5
 xf1r   F1XA F1XB VSS rppd w=0.5u l=377u
 * output unit: sinks (I0a - IR)/10 from SUM1
 xf1o   SUM1 F1DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* V1 clamp for the wake-up: two NMOS diodes V1 -> SUM1 feed SUM1 once V1 is
+* about 2 Vgs above it (far above ICONf1's range), so A1 keeps SUM1 while the
+* BLH sinks more than N*I_leak; long L: no current at rest
+xf1l1  V1    V1    F1L VSS sg13_hv_nmos w=0.5u l=20u ng=1
+xf1l2  F1L   F1L   SUM1 VSS sg13_hv_nmos w=0.5u l=20u ng=1
 
 * ---- ICONf2: V2 -> SUM2, "+" ----
 xf2p  V2 VBL F2XA F2XB F2DA F2DB IBICON NB VCN VDD VSS icon_pair ns=6
