@@ -111,11 +111,11 @@ xcgf  VGFR VSS cap_cmim w=10u l=10u                  ; 150 fF on the replica nod
 * steps onto it, and any nA of junction or gate current moves it (with it, the
 * channel's DC point latched with VGF at 1.9 V). The buffer's offset (a few mV)
 * moves CSAOUT by as much; VGF's noise reaches Mf and Mz alike and cancels at SUM1.
-xmvt  vt   IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; UP, 1 uA tail, always on
-xmv1  vd1  VGFR vt  vt  sg13_hv_pmos w=10u l=2u ng=2 ; input pair, non-inverting side (mirror diode side); weak inversion
-xmv2  VGF  VGF  vt  vt  sg13_hv_pmos w=10u l=2u ng=2 ; input pair, inverting side, output tied back (unity gain)
-xmvl1 vd1  vd1  VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; UN mirror diode
-xmvl2 VGF  vd1  VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; UN mirror output: sinks and, against the pair, sources up to 0.5 uA
+xmvt  vt   IREF VDD VDD sg13_hv_pmos w=20u l=4u ng=10 ; 10 UP, 10 uA tail: fast against 11 pF of gates
+xmv1  vd1  VGFR vt  vt  sg13_hv_pmos w=50u l=2u ng=10 ; input pair, replica side; weak inversion
+xmv2  VGF  VGF  vt  vt  sg13_hv_pmos w=50u l=2u ng=10 ; input pair, output side (unity gain)
+xmvl1 vd1  vd1  VSS VSS sg13_hv_nmos w=10u l=4u ng=5  ; 5 UN mirror diode
+xmvl2 VGF  vd1  VSS VSS sg13_hv_nmos w=10u l=4u ng=5  ; 5 UN mirror output, sinks and sources 5 uA
 
 * ---- EN-gated branch: NMOS bias diode for the IB* sinks ---------------------
 xmp1  d1   IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; UP, 1 uA copy of IREF/5
