@@ -4,7 +4,7 @@ CONFIG := signoff/dulfe.toml
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim enc test pytest signoff deps crossings layout lvs model help
+.PHONY: sim enc test pytest signoff deps crossings wake-nodes layout lvs model help
 
 help:
 	@echo "make sim CORNER=tt|slow|fast   channel at 0.5, 5 and 50 fC: peak, peaking time, baseline, gain"
@@ -24,6 +24,10 @@ enc: deps
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy pytest
 	@for tool in signoff ngspice; do command -v $$tool >/dev/null || { echo "ERROR: $$tool is not on PATH"; exit 1; }; done
+
+# Regenerates benches/wake_nodes.inc (the channel's net names for the first guess) after a netlist change.
+wake-nodes:
+	$(PYTHON) tools/wake_nodes.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

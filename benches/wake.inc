@@ -4,30 +4,17 @@
 * pass 1: the EN-low operating point, EN rising at 10 us, 16 ms of wake-up; the
 * state at its end becomes .nodeset values (alterparam, then reset: same corner,
 * temperature, leakage and mismatch sample), and Newton's point is taken from that guess.
-* Only the node names are committed, never a value. $op_good = 1 only with OUT within
+* Only node names are committed (benches/wake_nodes.inc, generated), never a value.
+* $op_good = 1 only with OUT within
 * 20 mV of VBL and V1 inside ICONf1's range; the benches print their figures as failed
 * otherwise. A bench that loops over leakages wraps this block in its foreach. A bench may
 * set wake_stop (the wake-up's length) and wake_only (no pass 0) before it; $low_plot and
 * $wake_plot then name the EN-low point and the wake-up transient.
 
 .param en0=1 guess=0
-.param g_out=0 g_in=0 g_csaout=0 g_outhi=0 g_sum1=0 g_vgf=0 g_vbl=0
-.param g_v1=0 g_v2=0 g_sum2=0 g_sum3=0 g_vh=0 g_vr1=0 g_vsr=0
 
 * ENABLE: high throughout (en0 = 1), or low until 10 us (en0 = 0, the wake-up)
 ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} 10.001u {vdd})
-
-.if (guess == 1)
-.nodeset v(out)={g_out} v(in)={g_in} v(xdut.csaout)={g_csaout} v(xdut.outhi)={g_outhi}
-.nodeset v(xdut.sum1)={g_sum1} v(xdut.vgf)={g_vgf} v(xdut.vbl)={g_vbl}
-.nodeset v(xdut.xshaper.v1)={g_v1} v(xdut.xshaper.v2)={g_v2}
-.nodeset v(xdut.xshaper.sum2)={g_sum2} v(xdut.xshaper.sum3)={g_sum3}
-.nodeset v(xdut.xblh.vh)={g_vh} v(xdut.xshaper.xcore.vr1)={g_vr1} v(xdut.xshaper.vsr)={g_vsr}
-.endif
-
-.save v(out) v(in) v(xdut.csaout) v(xdut.outhi) v(xdut.sum1) v(xdut.vgf) v(xdut.vbl)
-.save v(xdut.xshaper.v1) v(xdut.xshaper.v2) v(xdut.xshaper.sum2) v(xdut.xshaper.sum3)
-.save v(xdut.xblh.vh) v(xdut.xshaper.xcore.vr1) v(xdut.xshaper.vsr)
 
 .control
 * no transient fallback: a failed Newton point lands far from VBL (traps.md)
@@ -41,46 +28,29 @@ set first_pass = 0
 if $?wake_only
   set first_pass = 1
 end
+set wake_collect = 0
 foreach pass 0 1
   if op_ok = 0 & $pass >= $first_pass
+    set wake_collect = 0
     if $pass = 1
       * WAKE-UP FROM EN LOW
       alterparam en0 = 0
       alterparam guess = 0
       reset
+      * the EN-low point may come from a transient (1 ms): it only starts the wake-up
+      optran 1 1 1 1u 1m 0
       op
       set low_plot = $curplot
-      tran 5u $wake_t 0 20u
+      tran 5u $wake_t 0 2u
       set wake_plot = $curplot
+      optran 1 1 1 1e-15 1e-13 0
       let nlast = length(time) - 1
-      let w = v(out)[nlast]
-      alterparam g_out = $&w
-      let w = v(in)[nlast]
-      alterparam g_in = $&w
-      let w = v(xdut.csaout)[nlast]
-      alterparam g_csaout = $&w
-      let w = v(xdut.outhi)[nlast]
-      alterparam g_outhi = $&w
-      let w = v(xdut.sum1)[nlast]
-      alterparam g_sum1 = $&w
-      let w = v(xdut.vgf)[nlast]
-      alterparam g_vgf = $&w
-      let w = v(xdut.vbl)[nlast]
-      alterparam g_vbl = $&w
-      let w = v(xdut.xshaper.v1)[nlast]
-      alterparam g_v1 = $&w
-      let w = v(xdut.xshaper.v2)[nlast]
-      alterparam g_v2 = $&w
-      let w = v(xdut.xshaper.sum2)[nlast]
-      alterparam g_sum2 = $&w
-      let w = v(xdut.xshaper.sum3)[nlast]
-      alterparam g_sum3 = $&w
-      let w = v(xdut.xblh.vh)[nlast]
-      alterparam g_vh = $&w
-      let w = v(xdut.xshaper.xcore.vr1)[nlast]
-      alterparam g_vr1 = $&w
-      let w = v(xdut.xshaper.vsr)[nlast]
-      alterparam g_vsr = $&w
+      set wake_collect = 1
+    end
+.endc
+.include wake_nodes.inc
+.control
+    if $pass = 1
       let wake_out_mv = (v(out)[nlast] - v(xdut.vbl)[nlast]) * 1000
       print wake_out_mv
       alterparam guess = 1
