@@ -1,7 +1,7 @@
 * dulfe bench operating point: Newton's point, from ngspice's own start or from the wake-up
 * Included by every bench of the whole channel after detector.sp, with the channel as xdut.
 * Pass 0: Newton from ngspice's own start, EN high. If that point fails its check,
-* pass 1: the EN-low operating point, EN rising at 10 us, 16 ms of wake-up; the
+* pass 1: the EN-low operating point, EN rising at 10 us, 30 ms of wake-up; the
 * state at its end becomes .nodeset values (alterparam, then reset: same corner,
 * temperature, leakage and mismatch sample), and Newton's point is taken from that guess.
 * Only node names are committed (benches/wake_nodes.inc, generated), never a value.
@@ -20,7 +20,7 @@ ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} 10.001u {vdd})
 * no transient fallback: a failed Newton point lands far from VBL (traps.md)
 optran 1 1 1 1e-15 1e-13 0
 let op_ok = 0
-set wake_t = 16m
+set wake_t = 30m
 if $?wake_stop
   set wake_t = $wake_stop
 end

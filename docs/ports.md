@@ -8,14 +8,17 @@ Every leaf block is one `.subckt` in one file under spice/. The parents
 - IN: detector node (photodiode cathode, 5 pF). Leakage 10 pA..10 nA and the signal
   charge are both conventional current flowing OUT of IN. CSAOUT and OUT rise.
 - VDD 3.0..3.6 V, VSS 0 V, -40..85 C.
-- Bias currents IB*: each is a current that the bias block SINKS from the pin
-  (an NMOS mirror output drain in bias.sp). The consuming block puts a
+- Bias currents IB* (all but IBCSA): each is a current that the bias block SINKS
+  from the pin (an NMOS mirror output drain in bias.sp). The consuming block puts a
   diode-connected PMOS (source at VDD) on the pin and mirrors from it.
   All are zero while EN is low.
+- IBCSA is a voltage: the filtered gate of the CSA's PMOS load, made in bias.sp
+  from a 5 uA load-unit diode through a current-biased PMOS resistor (40..55 Hz);
+  at VDD while EN is low.
 
 | pin | nominal | consumer |
 |---|---|---|
-| IBCSA | 5 uA | csa (mirrored x20 to 100 uA) |
+| IBCSA | gate voltage (5 uA unit) | csa load gates (x20, 100 uA) |
 | IBSF | 1 uA | sf_buffer |
 | IBA1, IBA2, IBA3 | 1 uA each | shaper_amp instances A1, A2, A3 |
 | IBICON | 1 uA | shaper_core |
@@ -25,7 +28,7 @@ Every leaf block is one `.subckt` in one file under spice/. The parents
 
 | pin | level | notes |
 |---|---|---|
-| VBL | 0.90 V nominal | output baseline; reference of S3's ICONs and of the BLH; gate loads only; on only with EN high |
+| VBL | 0.90 V nominal | output baseline; reference of S2's and S3's ICONs and of the BLH; gate loads only; always on, filtered about 50 Hz |
 | VGF | replica | gate of Mf/Mz. Made by a replica of one Mf unit (sg13_hv_pmos w=34u l=10u ng=4, bulk at its source) whose source is VCR and whose gate=drain is VGF, pulled down by an always-on 1 nA sink. Then CSAOUT = VCR when the leakage is 1 nA. Always on. |
 | VCR | 1.10 V nominal | always-on reference of the CSAOUT level; can source at least 20 nA (it holds CSAOUT while EN is low, through the switch in sf_buffer) |
 | ENI | VDD-level | EN buffered (high = enabled) |
