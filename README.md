@@ -11,10 +11,13 @@ baseline holder turn 0.5 to 50 fC from a silicon photodiode (5 pF, 10 pA to
 network fed by one 5 uA reference current sets every current; EN is the only
 control pin.
 
-This is the first cut: every block exists as hand-written transistor-level
-SPICE, and the whole channel does its job at the typical corner in the runs
-named below, but several specification rows are not met or not measured yet.
-What is open is listed in `signoff/pending`, which CI prints.
+This is the second cut: every block is hand-written transistor-level SPICE,
+revised after the first cut (offsets and S1's range, one-sided ICONs after S1,
+filtered bias and references, a faster CSA loop and VGF buffer, a mid-span BLH
+preset with a two-way boost). The whole channel does its job at the typical and
+fast corners in the runs named below; at the slow corner's cold end no bench has a
+DC point yet, and several rows are not met or not measured there. What is open is
+listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -29,29 +32,32 @@ What is open is listed in `signoff/pending`, which CI prints.
                                                |
                                              SUM1 (receives 20 x the detector current)
    +-------------------------------------------+---------------------------------+
-   | S1: A1, C || ICONf1 (one-sided)  S2: A2, C || ICONf2   S3: A3, C || ICONf3    |
+   | S1: A1, C || ICONf1   S2: A2, C || ICONf2   S3: A3, C || ICONf3  (all one-sided) |
    |   V1 --ICONin2 (+, x3)--> SUM2      V2 --ICONin3 (-, x3)--> SUM3    V3 = OUT |
    |                            ^---------- ICONk (+, k = 1.0) ----------+        |
    | blh: OUT against VBL, hold capacitor, linear two-way V-to-I into SUM1 <------+
    +------------------------------------------------------------------------------+
- [bias] IREF -> mirrors -> IB* currents, VBL, VCR, VGF (buffered replica of one Mf unit)
-        EN low: every IB* off, VGF and VCR stay on, CSAOUT and IN held at VCR, OUT at VSS
+ [bias] IREF -> mirrors -> IB* currents, filtered CSA load gate (IBCSA), VBL (filtered),
+        VCR, VGF (10 uA buffer of a replica of one Mf unit)
+        EN low: every IB* off, load gates at VDD, VBL, VGF and VCR stay on, CSAOUT and IN
+        held at VCR, VH preset mid-span, OUT at VSS
 ```
 
 Ports and the bias interface: `docs/ports.md`. Why each device has its size:
 the comments beside it in `spice/*.sp`. Design failures, causes and fixes:
-`docs/design-notes.md`. The design-review findings and what covers each:
-`docs/review.md`.
+`docs/design-notes.md`; gain stage by stage: `docs/notes/gain.md`. The
+design-review table (DR1..DR16, AR1..AR7) and what covers each:
+`doc/design_review.rst`.
 
 | file | block |
 |---|---|
-| spice/csa.sp | telescopic cascode CSA, NMOS input 1200/1 um (about 1.9 pF), 100 uA |
+| spice/csa.sp | telescopic cascode CSA, NMOS input 1200/1 um (about 1.9 pF), 100 uA, 0.34 pF compensation |
 | spice/sf_buffer.sp | NMOS source follower OUTHI -> CSAOUT, 8 uA; power-down switches (CSAOUT and IN to VCR) |
-| spice/reset_pz.sp | Cf, Mf, Cz = 20 Cf, Mz = 20 Mf as separate unit instances |
-| spice/shaper_core.sp | six ICON cells, three 1.9 pF integration capacitors, references, clamps |
+| spice/reset_pz.sp | Cf, Mf, 19 Cz and 19 Mz units as separate instances; Cf and Mf at 98.3% of a unit (ratio 19.33) |
+| spice/shaper_core.sp | six one-sided ICON cells, three 1.9 pF integration capacitors, references, clamps |
 | spice/shaper_amp.sp | two-stage Miller amplifier, used as A1, A2, A3 |
 | spice/blh.sp | baseline holder |
-| spice/bias.sp | bias network, enable logic, power-down state |
+| spice/bias.sp | bias network, load-gate and VBL filters, enable logic, power-down state |
 | spice/shaper.sp, spice/dulfe.sp | parents: wiring and estimated wire loads only |
 
 ## Tools the project needs
@@ -63,22 +69,25 @@ the comments beside it in `spice/*.sp`. Design failures, causes and fixes:
   last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
   means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
-  and pytest, GNU make.
+  and pytest (`make` installs them where missing), GNU make.
 
 ## Set-up commands
 
 - `make sim CORNER=tt` (or `slow`, `fast`): the main job. Runs the channel
   bench through `signoff sim` and prints peak, peaking time, baseline and gain
   for 0.5, 5 and 50 fC (schematic, 5 pF / 100 pA detector).
-- `make test`: pytest on the measurement code, then `signoff run` on every
-  configuration in `signoff/`. `.ci/run` installs what it uses, prints
-  `signoff/pending` and calls `make test`.
+- `make test`: installs numpy and pytest where missing, runs pytest on the
+  measurement code and tools, then `signoff run` on every configuration in
+  `signoff/`. `.ci/run` installs what it uses, prints `signoff/pending` and calls
+  `make test`.
 
-Other targets: `make enc CORNER=...` (ENC in electrons rms, an estimate from
-.noise, with each block's share); `make nodeset` (refreshes the benches'
-generated first guesses for the DC iteration after a circuit change); `make layout`,
-`make lvs` and `make model` answer that those parts are not built yet and exit
-non-zero.
+Other targets: `make enc CORNER=...` (ENC in electrons rms at -40, 27 and 85 C, an
+estimate from .noise, with each block's share and the five largest devices);
+`make wake-nodes` (regenerates benches/wake_nodes.inc, the channel's net names
+for the benches' first guess, after a netlist change; a test fails while it is
+stale); `make crossings` (each bench once at the crossings of the specification's
+ranges, benches/crossings.toml, outside CI); `make layout`, `make lvs` and
+`make model` answer that those parts are not built yet and exit non-zero.
 
 ## Results
 
@@ -119,18 +128,25 @@ channel (`spice/dulfe.sp`) with the bench's detector model
 (`benches/detector.sp`: ideal 5 pF, the leakage and the charge as currents out
 of IN, each charge 20 ns flat with 5 ns edges), EN through 1 kohm with 1 ns
 edges, IREF sunk by an ideal 5 uA source and OUT loaded with 2 pF. Every pulse
-bench fails unless CSAOUT and OUT both rise. ngspice's DC solution of the
-EN-high channel converges only from a good first guess (the baseline
-holder's loop; `docs/design-notes.md`), so the benches load
-`benches/nodeset_*.inc`, generated by `tools/nodeset.py` from the channel's
-operating point at tt, 27 C, 100 pA (`make nodeset`). Each bench checks that OUT
-sits at VBL before it measures and prints its figures as failed where the DC
-iteration still did not converge. The enable bench starts from the EN-low
-operating point and raises EN, as the chip does.
+bench fails unless CSAOUT and OUT both rise. Every bench takes its operating
+point through `benches/wake.inc`: Newton's point from ngspice's own start, or,
+where that point fails its check, from a first guess that the run makes from its
+own EN-low wake-up (30 ms, same corner, temperature, leakage and mismatch sample):
+every net's last voltage becomes a .nodeset parameter (alterparam, reset) and
+Newton's point is taken from it. Only the net names are committed
+(`benches/wake_nodes.inc`, generated by `tools/wake_nodes.py`); ngspice's
+transient fallback for a failed point is cut, so a failed point lands far from VBL.
+The point is accepted only with VBL up, OUT within 20 mV of VBL and V1 inside
+ICONf1's range (printed as op_out_mv and op_v1_mv in every run); otherwise the
+bench prints its figures as failed. The enable bench wakes the channel from its
+EN-low point and judges OUT against Newton's EN-high point. The loop benches copy
+the channel's wiring with probes in it; `tests/test_bench_wiring.py` fails when a
+copy differs from spice/dulfe.sp or spice/shaper.sp.
 
 The measurement code is product code with tests in `tests/`:
 `tools/enc.py` (ENC from the .noise spectrum, the detector's shot noise added
-through the same transimpedance, each block's share), `tools/inl.py` (best
+through the same transimpedance, each block's share and the five largest
+devices), `tools/inl.py` (best
 straight line through the seven peaks, largest deviation in % of 1 V),
-`tools/rawfile.py` (ngspice ASCII raw files) and `tools/show.py` (the tables of
-`make sim` and `make enc`).
+`tools/rawfile.py` (ngspice ASCII raw files), `tools/show.py` (the tables of
+`make sim` and `make enc`) and `tools/wake_nodes.py` (the benches' net names).
