@@ -1,28 +1,5 @@
-* bias.sp -- dulfe bias network, fed by one reference current.
-*
-* IREF: the bench (or the chip's reference generator) sinks 5 uA from this pin.
-* It always sits on the diode-connected PMOS Mp0 (VDD), so the pin keeps its
-* DC path in both states and nothing needs a start-up loop.
-*
-* Unit devices (every matched unit is its own instance, never m=):
-*   UP = sg13_hv_pmos w=2u l=4u   1 uA per unit at Vsg ~ 1.03 V (moderate inversion)
-*   UN = sg13_hv_nmos w=2u l=4u   1 uA per unit at Vgs ~ 0.78 V
-*   L = 4 um: output resistance and matching at 1 uA, Vdsat ~ 0.15 V.
-*
-* Always on (EN low too):  VCR (1.10 V reference of the CSAOUT level, sources
-*   and sinks), VGF (replica of one Mf unit on a 1 nA sink, buffered), from three
-*   IREF mirror branches of 1 uA, 1 uA and 125 nA.
-* EN high only:  the IB* sinks (1 uA each) and IBCSA (the CSA load gates, filtered).
-* Always on too: VBL (0.90 V, filtered).
-* EN low:  the 1 uA copy that feeds the NMOS bias diode is steered into a dummy
-*   diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero),
-*   IBCSA is pulled to VDD, VBL stays at its level, ENI is low and ENB high.
-*
-* Levels rest on IREF*R: VCR = 1 uA * 1.1 Mohm, VBL = 1 uA * 0.9 Mohm (rppd,
-* +-10% over the kit's corners, +170 ppm/K, unless IREF itself is made as
-* V/R_rppd on the chip).
-*
-* Ports (docs/ports.md):
+* bias: bias network fed by one reference current
+
 .subckt bias IREF EN VDD VSS VGF VCR VBL IBCSA IBSF IBA1 IBA2 IBA3 IBICON IBBLH ENI ENB
 
 * ---- enable logic: CMOS inverters on hv devices, VDD level ----------------

@@ -1,14 +1,4 @@
-* csa: charge-sensitive amplifier core, telescopic cascode, inverting.
-* IN    detector node (gate of the NMOS input device)
-* OUTHI high-impedance output (drives the source follower in sf_buffer)
-* IBCSA gate bias of the PMOS load (filtered, from a 5 uA unit diode in the
-*       bias block; mirrored x20 to 100 uA); at VDD while EN is low
-* Signal: charge out of IN pulls IN down, OUTHI goes up.
-* Current: 100 uA in the input branch, about 8 uA in the two cascode bias
-* branches.
-* Open-loop gain about 100 dB; loop crossover 1.5..1.9 MHz with the
-* 5 pF detector, 150 fF Cf and 3 pF Cz on CSAOUT (phase margin 73..78 deg, design-time
-* decks; the channel run gives 74.8 deg at tt with Cz = 2.85 pF, N = 19).
+* csa: charge-sensitive amplifier core, telescopic cascode, inverting
 
 .subckt csa IN OUTHI IBCSA VDD VSS
 

@@ -1,16 +1,4 @@
-* reset_pz: continuous reset Mf, feedback capacitor Cf, and the pole-zero
-* copy Mz = N*Mf, Cz = N*Cf as separate unit instances (each instance
-* draws its own mismatch): 19 Mz and 19 Cz units; Cf and Mf are the unit
-* at 98.3%, so N = 19.33 and the gain centres at 19.7 mV/fC at tt
-* (19.4 mV/fC with N = 19).
-* CSAOUT follower output (sources and wells of Mf/Mz, bottom plates)
-* IN     detector node (Mf drain, Cf top plate)
-* SUM1   shaper virtual ground (Mz drains, Cz top plates)
-* VGF    gate of Mf/Mz, from a replica of one Mf unit in the bias block
-* VDD    no device connects to it here (kept from the port list)
-* Units: cap_cmim w=l=10u is 150 fF (+1.6 fF of edge); PMOS w=34u l=10u
-* ng=4 is 340 um^2 >= 330 um^2 (Mf 334 um^2), 1 sigma about 0.8% (DR11).
-* Bottom plates (MINUS) on CSAOUT, the low-impedance node.
+* reset_pz: continuous reset Mf, Cf, and the pole-zero copy Mz, Cz
 
 .subckt reset_pz CSAOUT IN SUM1 VGF VDD
 

@@ -1,14 +1,4 @@
-* sf_buffer: NMOS source follower OUTHI -> CSAOUT, about 8 uA, and the
-* power-down switch that holds CSAOUT at VCR while ENI is low.
-* OUTHI  CSA output (gate of the follower)
-* CSAOUT follower output: drives Cf, Cz (3 pF to SUM1) and the sources of Mf/Mz
-* IN     detector node (only the power-down clamp touches it)
-* IBSF   1 uA sunk from this pin by the bias block
-* ENI    enable, VDD-level, high = on
-* VCR    ~1.1 V always-on reference (sources >= 20 nA)
-* An NMOS follower: a positive step (the signal) is driven by the follower
-* itself, not slew-limited by the 8 uA sink; only the slow Mf decay returns
-* through the sink.
+* sf_buffer: NMOS source follower OUTHI to CSAOUT, power-down switches
 
 .subckt sf_buffer OUTHI CSAOUT IN IBSF ENI VCR VDD VSS
 

@@ -1,39 +1,5 @@
-* shaper_core: the drawn core of the ICON shaper.
-* Six ICON cells (V-to-I converters: rppd R between two regulated
-* flipped-voltage-follower nodes, NMOS/PMOS demagnifying mirrors), the
-* three integration capacitors and the core's bias from IBICON.
-*
-* Pole set (all three stages share tau = Req*C):
-*   unit resistor segment: rppd w=0.5u l=377u (about 196 kohm)
-*   ICONs after S1: one-sided (icon_pair), R = 1 segment, 10 M2 units on the
-*     mirrored side, each output unit copies 1/10 of it: Req = 10*R
-*   ICONf1: R = 1 segment, one-sided, 10 M2 units : 1 output unit: Req = 10*R
-*   C = 4 cap_cmim units 17.8u x 17.8u = 1.90 pF
-*   Gains by unit counts: ICONin2/ICONin3 have 3 output units: A2 = A3 = 3;
-*   ICONk has R = 3 segments: k = A3/3 = 1.0.
-*   Impulse response exp(-t/tau)*(1-cos(t/tau)), tp = 1.571 tau,
-*   peak factor 0.2079: gain = (20/C)*9*0.2079 = 19.7 mV per detector fC.
-* Signs: ICONf1..3, ICONin2, ICONk are "+" (resistor-like), ICONin3 is "-"
-* (it sinks for V2 rising), so OUT rises.
-* One-sided (AR3): each ICON's output conducts in its signal's direction only,
-* from an idle of 25..75 nA: V1 only falls, OUT only rises, V2 rises with a
-* reverse lobe of 4..5%. The idles cancel at each node: on SUM2 ICONf2 (50) +
-* ICONk (25) source what ICONin2 (3 x 25) sinks; on SUM3 ICONf3 (75) what
-* ICONin3 (3 x 25) sinks. Range against the signal before a cell cuts off:
-* idle x Req = 49 mV (V1 up, V2 down for ICONin3), 98 mV (V2 down, ICONf2),
-* 147 mV (OUT down).
-*
-* Ports: SUM1..SUM3 virtual grounds, V1 V2 OUT stage outputs, VBL baseline
-* reference (gate loads), VSR reference of A1 (made here), IBICON 1 uA sunk
-* by the bias block.
+* shaper_core: the drawn core of the ICON shaper
 
-* ---------------------------------------------------------------------
-* one one-sided ICON pair: two flipped voltage followers X (gate IN) and XR
-* (gate REF), R between their sources XA/XB; DA/DB gates of the M2 arrays.
-* Side currents: M2a = I0a - IR, M2b = I0b + IR, IR = (IN - REF)/R.
-* na, nb: 0.25 uA fingers of each side's X source (Ib = 0.25 uA + I0). The
-* mirrored side gets 2..4 fingers (I0 = 0.25..0.75 uA: idle 25..75 nA at
-* each 1/10 output unit); the other side I0 >= the largest |IR|.
 .subckt icon_pair IN REF XA XB DA DB VPB VNB VCN VDD VSS na=2 nb=2
 xsa  XA  VPB VDD VDD sg13_hv_pmos w={2u*na} l=8u ng={na}
 xsb  XB  VPB VDD VDD sg13_hv_pmos w={2u*nb} l=8u ng={nb}

@@ -83,3 +83,61 @@ SUM1 held at 0.65 V by an ideal source), not the real shaper.
 - bias levels rest on IREF*R_rppd: VBL is 0.900/0.979/0.820 V and VCR
   1.102/1.197/1.006 V at tt/ss/ff (+-9%). They hold a few % only if the chip's
   IREF is itself V/R_rppd.
+
+## spice/blh.sp: the block in short (moved from the netlist's opening comment)
+
+current that reaches SUM1 (N * I_leak, 0.2 nA .. 200 nA into SUM1).
+
+Loop: OUT -> gm1 (degenerated PMOS pair, demagnified 1/1024) -> hold node VH
+on Ch -> linear V-to-I (two matched NMOS followers of VH and VBL with rppd R2
+between them, output mirror 1/8) -> current sunk from SUM1 -> shaper
+(DC transresistance RT ~ +8.7 Mohm from current into SUM1 to OUT).
+  T_BLH = Ch / (RT * Gm1 * Gvi),  Gm1 = 2 / (1024 * (Rd + 2/gm)),
+  Gvi = 1 / (n * R2 * 8)   (n: body-effect factor of the NMOS followers)
+No term follows the leakage. T_BLH ~ cap_cmim * (Rd + 2/gm): Rd (rppd) and 2/gm
+(n*UT/I, I from IBBLH) share the sum about equally, so UT rising with temperature
+offsets rppd*cap_cmim falling (fast, 85 C) and the reverse at slow, -40 C.
+The output is linear in VH: I_sink = (I_fy + (VH - VBL)/(n*R2)) / 8 (I_fy = 125 nA),
+from 0 at the floor (VH about 60 mV below VBL) to about 260 nA; a PMOS pedestal of
+20.8 nA is sourced into SUM1. Budget (sigma of the offset at V1 2 mV, 1 nA at SUM1):
+  pedestal 20.8 nA >= ICONf1's idle 10 nA + 4 sigma of idle spread and offset (6 nA)
+  sink 260 nA >= N x 10 nA (190 nA) + pedestal + 4 sigma
+
+Wake-up: while ENB is high VH is preset to about the middle of its span (one
+NMOS diode fed from VDD), OUT is held at VSS. After EN rises a soft two-way boost,
+at most about 15 nA into Ch, runs while OUT is more than about 0.15 V from VBL:
+down (OUT low) at once, up (OUT high) only after about 40 us, so that the pulses
+never trigger it. The down boost flows through a copy of the output sink, so it
+fades as the sink nears zero and never takes VH past the floor.
+
+Unit devices (separate instances for every matched unit, never m=):
+  UP = sg13_hv_pmos w=2u l=4u   UN = sg13_hv_nmos w=2u l=4u
+Series stacks of units (common bulk) act as one longer device: k in series
+carries 1/k of one unit at the same gate voltage.
+
+## spice/bias.sp: the block in short (moved from the netlist's opening comment)
+
+
+IREF: the bench (or the chip's reference generator) sinks 5 uA from this pin.
+It always sits on the diode-connected PMOS Mp0 (VDD), so the pin keeps its
+DC path in both states and nothing needs a start-up loop.
+
+Unit devices (every matched unit is its own instance, never m=):
+  UP = sg13_hv_pmos w=2u l=4u   1 uA per unit at Vsg ~ 1.03 V (moderate inversion)
+  UN = sg13_hv_nmos w=2u l=4u   1 uA per unit at Vgs ~ 0.78 V
+  L = 4 um: output resistance and matching at 1 uA, Vdsat ~ 0.15 V.
+
+Always on (EN low too):  VCR (1.10 V reference of the CSAOUT level, sources
+  and sinks), VGF (replica of one Mf unit on a 1 nA sink, buffered), from three
+  IREF mirror branches of 1 uA, 1 uA and 125 nA.
+EN high only:  the IB* sinks (1 uA each) and IBCSA (the CSA load gates, filtered).
+Always on too: VBL (0.90 V, filtered).
+EN low:  the 1 uA copy that feeds the NMOS bias diode is steered into a dummy
+  diode, the NMOS bias gate NG is pulled to VSS (every IB* is zero),
+  IBCSA is pulled to VDD, VBL stays at its level, ENI is low and ENB high.
+
+Levels rest on IREF*R: VCR = 1 uA * 1.1 Mohm, VBL = 1 uA * 0.9 Mohm (rppd,
++-10% over the kit's corners, +170 ppm/K, unless IREF itself is made as
+V/R_rppd on the chip).
+
+Ports (docs/ports.md):

@@ -103,3 +103,44 @@ It leaves out the noise that the bias block puts on IBCSA.
   assumed.
 - Start-up from the power-down state, the crossings (slow-cold, fast-hot at
   low supply), mismatch runs, and wire loads are not run.
+
+## spice/csa.sp: the block in short (moved from the netlist's opening comment)
+
+IN    detector node (gate of the NMOS input device)
+OUTHI high-impedance output (drives the source follower in sf_buffer)
+IBCSA gate bias of the PMOS load (filtered, from a 5 uA unit diode in the
+      bias block; mirrored x20 to 100 uA); at VDD while EN is low
+Signal: charge out of IN pulls IN down, OUTHI goes up.
+Current: 100 uA in the input branch, about 8 uA in the two cascode bias
+branches.
+Open-loop gain about 100 dB; loop crossover 1.5..1.9 MHz with the
+5 pF detector, 150 fF Cf and 3 pF Cz on CSAOUT (phase margin 73..78 deg, design-time
+decks; the channel run gives 74.8 deg at tt with Cz = 2.85 pF, N = 19).
+
+## spice/sf_buffer.sp: the block in short (moved from the netlist's opening comment)
+
+power-down switch that holds CSAOUT at VCR while ENI is low.
+OUTHI  CSA output (gate of the follower)
+CSAOUT follower output: drives Cf, Cz (3 pF to SUM1) and the sources of Mf/Mz
+IN     detector node (only the power-down clamp touches it)
+IBSF   1 uA sunk from this pin by the bias block
+ENI    enable, VDD-level, high = on
+VCR    ~1.1 V always-on reference (sources >= 20 nA)
+An NMOS follower: a positive step (the signal) is driven by the follower
+itself, not slew-limited by the 8 uA sink; only the slow Mf decay returns
+through the sink.
+
+## spice/reset_pz.sp: the block in short (moved from the netlist's opening comment)
+
+copy Mz = N*Mf, Cz = N*Cf as separate unit instances (each instance
+draws its own mismatch): 19 Mz and 19 Cz units; Cf and Mf are the unit
+at 98.3%, so N = 19.33 and the gain centres at 19.7 mV/fC at tt
+(19.4 mV/fC with N = 19).
+CSAOUT follower output (sources and wells of Mf/Mz, bottom plates)
+IN     detector node (Mf drain, Cf top plate)
+SUM1   shaper virtual ground (Mz drains, Cz top plates)
+VGF    gate of Mf/Mz, from a replica of one Mf unit in the bias block
+VDD    no device connects to it here (kept from the port list)
+Units: cap_cmim w=l=10u is 150 fF (+1.6 fF of edge); PMOS w=34u l=10u
+ng=4 is 340 um^2 >= 330 um^2 (Mf 334 um^2), 1 sigma about 0.8% (DR11).
+Bottom plates (MINUS) on CSAOUT, the low-impedance node.
