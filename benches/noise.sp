@@ -28,8 +28,11 @@ if peak_1fc_v < 0.010
 end
 print peak_1fc_v
 echo "$&peak_1fc_v" > peak_1fc.txt
+* the first guess's .save lines would leave .noise with nothing to save
+save all
 noise v(out) iq dec 20 1 100meg 1
-setplot noise1
+* the spectrum: the plot before the integrated one
+setplot previous
 set filetype=ascii
 write noise1.raw
 .endc
