@@ -39,6 +39,8 @@ end
 let outhi_v = v(xdut.outhi)
 let csaout_v = v(xdut.csaout)
 print outhi_v csaout_v
+* the first guess's .save lines would leave the probe's nets unsaved
+save all
 alter @v.xdut.vz[acmag] = 1
 ac dec 20 0.1 1g
 let tv = -v(xdut.outhi)/v(xdut.outhib)

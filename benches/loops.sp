@@ -59,6 +59,8 @@ foreach leak 100p 10p 10n
 .endc
 .include wake.inc
 .control
+  * the first guess's .save lines would leave the probes' nets unsaved
+  save all
   foreach k 1 2 3 4
     if $k = 4
       set probe = xdut

@@ -91,35 +91,35 @@ ranges, benches/crossings.toml, outside CI); `make layout`, `make lvs` and
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one whole
-`signoff run signoff/dulfe.toml` on 2026-12-23, inside `.ci/run` on a clean clone
-(about 11 minutes on 8 cores; the whole run aims at 30), except where a row says otherwise. "No DC point" means
-that ngspice's DC iteration did not converge there (see How the benches work);
-such runs print their figures as failed. The same list, with reasons, is
-`signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). "CI run" is the
+whole `signoff run signoff/dulfe.toml` inside `.ci/run` on a clean clone of commit
+1d95cd1 on 2026-12-23 (about @CITIME@ minutes on 8 cores; the run aims at 30 and misses
+that), whose noise bench printed no figure (fixed after it; the tt, 27 C figure is a
+single `signoff sim` run of the fixed bench). "No DC point" means that the bench's
+operating point failed its check there (How the benches work); such runs print their
+figures as failed. The same list, with reasons, is `signoff/pending`.
 
-| row (limit) | result | status |
-|---|---|---|
-| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.51, 19.37, 19.55 mV/fC; peaking 5.9..6.0 us; baseline 0.908 V | met |
-| function: same, every corner | fast 21.87..22.15 mV/fC; slow: no DC point | open |
-| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 85 C 19.54, fast 85 C 21.87; -40 C and slow 85 C: no DC point | open |
-| peaking_time (4.5..7.5 us) | tt 85 C 6.06, fast 85 C 4.95; -40 C and slow 85 C: no DC point | open |
-| nonlinearity, seven charges (<= 1% of 1 V) | tt 85 C 0.32%, fast 85 C 0.45%; others: no DC point | open |
-| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise) | 662 e- at tt, 27 C (641..735 at tt and fast, 27 and 85 C); shares at tt: bias 479, shaper 413, csa 138, blh 105, reset_pz 66, detector shot 62 e- | missed |
-| undershoot after 50 fC, 16 mismatch samples (<= 1%) | 85 C: worst 0.68% in the 12 samples that ran; -40 C: no DC point | open |
-| baseline_30us, 16 samples (<= 1%) | 85 C: up to 5.87% (4 of 12 over) | missed |
-| leakage_gain, 10 pA to 10 nA (<= 3%) | fast 85 C: 4.19% at 5 fC, 4.42% at 50 fC; others: no DC point at 10 nA | missed |
-| power, tt (<= 1.0 mW) | 0.63 mW (supply plus the reference input); standby 10.2 uA | met |
-| csa_stability (>= 45 degrees) | tt 74.8 degrees at 1.55 MHz, fast 76.3 degrees at 1.35 MHz; slow: no DC point | open |
-| loop_stability (>= 45 degrees) | not measured: in the loops bench's wiring the ac analyses' DC iteration fails (block-level runs: A1 57, A2 97, A3 61 degrees) | open |
-| startup, 20 ms from EN low (settled) | fast: settled at 10 nA, not at 10 pA; tt and slow: the wake-up transient stops | open |
-| model_agreement (<= 3%) | the model is not built | open |
+| row (limit) | result | run | status |
+|---|---|---|---|
+| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 20.17, 19.96, 19.61 mV/fC; peaking 5.85..5.90 us; baseline 0.909 V | CI run | met |
+| function: same, every corner | fast 23.13, 22.67, 22.06 mV/fC; slow (-40 C): no DC point | CI run | open |
+| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 85 C 20.17; fast -40 C 22.08, 85 C 22.67; slow 85 C 18.20; tt and slow at -40 C: no DC point | CI run | open |
+| peaking_time (4.5..7.5 us) | tt 85 C 5.98; fast -40 C 4.72, 85 C 4.87; slow 85 C 7.20; tt and slow at -40 C: no DC point | CI run | open |
+| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | tt 85 C 0.150%, slow 85 C 0.119%, fast 85 C 0.184%; at -40 C: no DC point | CI run | open |
+| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise) | 207 e- at tt, 27 C: shaper 130, BLH 99, csa 84, reset_pz 65, detector shot 62, bias 37 e-; largest devices: CSA input 72, Mf 63, BLH pedestal pair 45 and 45, ICONf1 output 38 e- | single run, tt 27 C | open (other corners not yet from the bench) |
+| undershoot after 50 fC, 16 samples (<= 1%) | @TAIL_U@ | CI run | open |
+| baseline_30us, 16 samples (<= 1%) | @TAIL_R@ | CI run | open |
+| leakage_gain, 10 pA to 10 nA (<= 3%) | @LEAK@ | CI run | open |
+| power, tt (<= 1.0 mW) | 0.697 mW (supply 208 uA plus the reference input) | CI run | met |
+| csa_stability (>= 45 degrees) | @CSA@ | CI run | open |
+| loop_stability (>= 45 degrees) | @LOOPS@ | CI run | open |
+| startup, 20 ms from EN low (settled) | @EN@ | CI run | open |
+| model_agreement (<= 3%) | the model is not built | - | open |
 
-Block-level figures from the design-time decks (ideal neighbours, not sign-off):
-CSA open-loop gain 100..102 dB, charge into SUM1 within 0.5% of N*Q;
-amplifier loops A1 3.3 MHz / 57 degrees, A2 3.5 MHz / 97, A3 2.8 MHz / 61; BLH
-T_BLH 3.3..3.65 ms at tt (docs/notes/*.md). The planted fault (ICONin3 made "+",
-design review DR1) is caught by the function_tt row in the same run.
+Design-time figures from scratch decks of the whole channel (DC points by continuation,
+not sign-off): ENC 180..239 e- over tt, slow and fast at -40, 27 and 85 C; leakage_gain
+0.38..1.49% at 5 fC; CSA loop margin 70.8..74.0 degrees at 4.3..6.0 MHz; BLH T_BLH
+3.17..3.68 ms, margin about 90 degrees; stage-by-stage gain in docs/notes/gain.md.
 
 ## How the benches work
 
