@@ -12,10 +12,13 @@ iq2 in 0 pulse(0 {5f/25n} 85u 5n 5n 20n 1)
 iq3 in 0 pulse(0 {50f/25n} 165u 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
+* no operating point: no pulse, so the gain is printed as 0 mV/fC, below every
+* limit of the function rows (a word in its place reads as not measured)
 if $op_good = 0
-  echo "gain_mv_fc = failed"
-  echo "gain_mv_fc = failed"
-  echo "gain_mv_fc = failed"
+  echo "operating point check failed: the channel gives no pulse"
+  echo "gain_mv_fc = 0"
+  echo "gain_mv_fc = 0"
+  echo "gain_mv_fc = 0"
   quit
 end
 tran 10n 245u 0 100n

@@ -9,6 +9,7 @@ xdut in out en iref vdd vss dulfe
 .save i(vdd)
 .control
 set wake_stop = 20.02m
+alterparam ten = 1n
 set wake_only = 1
 foreach leak 10p 10n
   alterparam ileak = $leak

@@ -11,10 +11,11 @@
 * set wake_stop (the wake-up's length) and wake_only (no pass 0) before it; $low_plot and
 * $wake_plot then name the EN-low point and the wake-up transient.
 
-.param en0=1 guess=0
+.param en0=1 guess=0 ten=1u
 
-* ENABLE: high throughout (en0 = 1), or low until 10 us (en0 = 0, the wake-up)
-ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} 10.001u {vdd})
+* ENABLE: high throughout (en0 = 1), or low until 10 us (en0 = 0, the wake-up); the
+* first guess's edge is 1 us (ten), the enable bench's 1 ns
+ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} {10u+ten} {vdd})
 
 .control
 * no transient fallback: a failed Newton point lands far from VBL (traps.md)

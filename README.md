@@ -93,7 +93,7 @@ ranges, benches/crossings.toml, outside CI); `make layout`, `make lvs` and
 
 Every figure below is from the schematic (no block is drawn yet). "CI run" is the
 whole `signoff run signoff/dulfe.toml` inside `.ci/run` on a clean clone of commit
-1d95cd1 on 2026-12-23 (about @CITIME@ minutes on 8 cores; the run aims at 30 and misses
+1d95cd1 on 2026-12-23 (about 95 minutes on 8 cores; the run aims at 30 and misses
 that), whose noise bench printed no figure (fixed after it; the tt, 27 C figure is a
 single `signoff sim` run of the fixed bench). "No DC point" means that the bench's
 operating point failed its check there (How the benches work); such runs print their
@@ -103,17 +103,17 @@ figures as failed. The same list, with reasons, is `signoff/pending`.
 |---|---|---|---|
 | function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 20.17, 19.96, 19.61 mV/fC; peaking 5.85..5.90 us; baseline 0.909 V | CI run | met |
 | function: same, every corner | fast 23.13, 22.67, 22.06 mV/fC; slow (-40 C): no DC point | CI run | open |
-| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 85 C 20.17; fast -40 C 22.08, 85 C 22.67; slow 85 C 18.20; tt and slow at -40 C: no DC point | CI run | open |
-| peaking_time (4.5..7.5 us) | tt 85 C 5.98; fast -40 C 4.72, 85 C 4.87; slow 85 C 7.20; tt and slow at -40 C: no DC point | CI run | open |
+| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 85 C 20.17; fast -40 C 22.08, 85 C 22.67; slow 85 C 18.20 (CI run); tt -40 C 19.75 (single run with the 1 us wake-up edge); slow -40 C: no DC point | CI run | open |
+| peaking_time (4.5..7.5 us) | tt 85 C 5.98; fast -40 C 4.72, 85 C 4.87; slow 85 C 7.20 (CI run); tt -40 C 5.80 (single run); slow -40 C: no DC point | CI run | open |
 | nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | tt 85 C 0.150%, slow 85 C 0.119%, fast 85 C 0.184%; at -40 C: no DC point | CI run | open |
 | enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise) | 207 e- at tt, 27 C: shaper 130, BLH 99, csa 84, reset_pz 65, detector shot 62, bias 37 e-; largest devices: CSA input 72, Mf 63, BLH pedestal pair 45 and 45, ICONf1 output 38 e- | single run, tt 27 C | open (other corners not yet from the bench) |
-| undershoot after 50 fC, 16 samples (<= 1%) | @TAIL_U@ | CI run | open |
-| baseline_30us, 16 samples (<= 1%) | @TAIL_R@ | CI run | open |
-| leakage_gain, 10 pA to 10 nA (<= 3%) | @LEAK@ | CI run | open |
+| undershoot after 50 fC, 16 samples (<= 1%) | tt only (the samples run at the typical corner), -40 and 85 C: 12 of 32 samples gave figures, worst 0.91% (85 C); 20 samples had no DC point or latched | CI run | open |
+| baseline_30us, 16 samples (<= 1%) | the same 12 samples: at most 0.20%; 20 samples: no DC point | CI run | open |
+| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC: tt -40 C 0.50 / 0.10%, tt 85 C 0.63 / 0.10%, fast -40 C 0.59 / 1.90%; fast 85 C timed out (10 min for two wake-ups, now 20); slow: no DC point | CI run | open |
 | power, tt (<= 1.0 mW) | 0.697 mW (supply 208 uA plus the reference input) | CI run | met |
-| csa_stability (>= 45 degrees) | @CSA@ | CI run | open |
-| loop_stability (>= 45 degrees) | @LOOPS@ | CI run | open |
-| startup, 20 ms from EN low (settled) | @EN@ | CI run | open |
+| csa_stability (>= 45 degrees) | 74.3 degrees at 4.67 MHz, tt (single run after the CI run, whose loop benches lost their probe nets to the first guess's .save lines; fixed) | CI run | open |
+| loop_stability (>= 45 degrees) | not measured: the loops bench's probe names did not expand in the CI run (fixed after it, not yet run); BLH loop 89.9..90.2 degrees in block runs | CI run | open |
+| startup, 20 ms from EN low (settled) | settled at fast 10 pA (3.5 mV), slow 10 pA (0.60 mV), tt 10 nA (5.8 mV); not settled at fast 10 nA, slow 10 nA, tt 10 pA | CI run | open |
 | model_agreement (<= 3%) | the model is not built | - | open |
 
 Design-time figures from scratch decks of the whole channel (DC points by continuation,
