@@ -7,7 +7,7 @@ architecture's "Revision after the first cut" and the design review of the plan.
 the case that fails, its severity, the fix or the reason for none, the test or run in this
 project that covers it, and its status now. Every figure is from the schematic (no block
 is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml` inside
-`.ci/run` on a clean clone recorded in the README's results table.
+`.ci/run` on a clean clone of commit 1d95cd1, recorded in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - ICONin3 inverting (it sinks for V2 rising), every other ICON resistor-like
      - every pulse bench fails unless CSAOUT and OUT rise; planted fault tests/faults/iconin3_sign.patch must fail function_tt; loops prints the A2 and A3 breaks
-     - met at tt: OUT rises, 19.61..20.17 mV/fC (channel bench, tt); the fault's catch: see the CI run
+     - met at tt: OUT rises, 19.61..20.17 mV/fC (CI run); the planted fault voided the run in the CI run (a crash, no catch) and fails function_tt with 0 mV/fC after the channel bench's fix (single run on a patched copy)
    * - DR2
      - signal and leakage signs contradicted
      - a bench drawing current into IN steps CSAOUT down and OUT 1 V below VBL
@@ -47,7 +47,7 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - one-sided ICONf1 idling at about 11 nA from a 100 nA mirror input
      - noise bench's block shares and five largest devices; enc row at -40, 27, 85 C
-     - open: the SUM1 line (BLH pedestal and output, ICONf1) is over its 80 e- (scratch, tt); enc 180..239 e- in scratch runs, the bench's figures: see the CI run
+     - open: enc 207 e- at tt, 27 C (noise bench, single run), BLH 99 e-, ICONf1's output 38 e-: the SUM1 line is over its 80 e-; other corners not yet from the bench
    * - DR5
      - BLH loop speed followed the leakage; a one-way sink locks up
      - T_BLH 1000x over 10 pA..10 nA; at 10 pA an offset opens the loop
@@ -75,7 +75,7 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - each amplifier's loop bandwidth >= 60/tau; pole set measured as built
      - loops bench margins; tail and peaking_time rows
-     - first cut's block runs: A1 57, A2 97, A3 61 degrees; loops bench: see the CI run
+     - first cut's block runs: A1 57, A2 97, A3 61 degrees; loops bench not measured yet (its probe names did not expand in the CI run; fixed, not rerun)
    * - DR9
      - gain centred high for the fast corner
      - cap_cmim x0.9: 23.1 mV/fC at fast
@@ -89,21 +89,21 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - tau ratio +-2%, BLH <= 0.37%, PZ <= 0.3%
      - undershoot and baseline_30us rows, 16 mismatch samples at -40 and 85 C
-     - tt, 27 C without mismatch: 0.43% and 0.087% (scratch); under mismatch: see the CI run; slow: no DC point
+     - tt under 16 samples at -40 and 85 C (CI run): 12 of 32 samples measured, undershoot at most 0.91%, residue at most 0.20%; 20 samples no DC point (open)
    * - DR11
      - PZ matching area basis wrong
      - 100 um^2 units give a 3.2% worst ratio error
      - serious
      - each Mf/Mz unit 340 um^2, separate instances (Mf 98.3% of a unit)
      - tail rows under mismatch; leakage row
-     - sized as found; under mismatch: see the CI run
+     - sized as found; tail rows under mismatch: see DR10
    * - DR12
      - two-sided ICONf1 too noisy; BLH range short
      - 188 e- on SUM1; BLH sources 31 nA against a 15.6 nA pedestal
      - serious
      - offset at V1 cut by one-sided ICONs after S1; ICONf1 one-sided with about 11 nA idle; pedestal 20.8 nA, sink about 260 nA
      - tail bench prints op_v1_mv (V1 - VR1) in every sample; noise bench's SUM1 share; leakage row at 10 nA
-     - V1 rests 3.9..8.6 mV below VR1 in block runs; under 16 samples: see the CI run
+     - V1 rests 0.5..2.2 mV below VR1 at the corners' points (CI run, op_v1_mv); in mismatch samples from 9.8 mV below to 1.7 mV above where a point exists; 20 of 32 samples had no point (open)
    * - DR13
      - class-A ICONs after S1 cannot meet their noise line
      - SUM2 alone about 140 e-
@@ -173,7 +173,7 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - CSA compensation 0.34 pF; VGF buffer at 10 uA (the reset rang at 150 kHz)
      - leakage row at every corner
-     - 0.38..1.49% at 5 fC in scratch runs; the bench's figures: see the CI run
+     - CI run: 0.10..1.90% where measured (tt, fast -40 C); fast 85 C timed out; slow no DC point
    * - AR7
      - wake-up
      - 'timestep too small' at tt and slow; BLH 64 mV high at fast

@@ -110,7 +110,15 @@ the neighbouring blocks; they are not sign-off figures.
    transient one (1 ms) that only starts the wake-up; (d) a wake-up of 16 ms left
    OUT 148 mV below VBL at tt, 27 C and Newton failed from it; 30 ms ended 5 mV off
    and Newton converged; (e) with a 20 us maximum step the wake-up stopped with
-   'timestep too small' at IREF at 3.7 ms (tt, 85 C); 2 us runs through. Open: at
+   'timestep too small' at IREF at 3.7 ms (tt, 85 C); 2 us runs through; (f) the
+   first guess's .save lines left .noise and the loop benches' ac analyses with
+   nothing to save (no noise figure, no margin in the CI run); those benches now
+   save every vector before their small-signal analyses; (g) the wake-up stopped at
+   the 1 ns EN edge at tt, -40 C; with a 1 us edge for the first guess it runs
+   through (19.75 mV/fC, 5.80 us), the enable bench keeps 1 ns; (h) under the planted
+   sign fault there is no operating point, and a word printed in the figure's place
+   reads as not measured, which the fault check does not take as a catch; the
+   channel bench prints 0 mV/fC there, below every limit of its rows. Open: at
    ss, 3.0 V, -40 C the wake-up stops near the EN edge (10.6 us) and no bench has a
    DC point there; ngspice's own start converges at tt and fast only at 10 nA.
 13. **The reset rang at 10 nA (fixed).** leakage_gain was 4.2..4.4% at fast, 85 C.
