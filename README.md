@@ -94,8 +94,11 @@ ranges, benches/crossings.toml, outside CI); `make layout`, `make lvs` and
 Every figure below is from the schematic (no block is drawn yet). "CI run" is the
 whole `signoff run signoff/dulfe.toml` inside `.ci/run` on a clean clone of commit
 1d95cd1 on 2026-12-23 (about 95 minutes on 8 cores; the run aims at 30 and misses
-that), whose noise bench printed no figure (fixed after it; the tt, 27 C figure is a
-single `signoff sim` run of the fixed bench). "No DC point" means that the bench's
+that). That run ended SIGNOFF FAIL: the planted sign fault voided its run instead of
+failing function_tt (fixed after it: one run on a patched copy now misses function_tt
+with 0 mV/fC); its noise and loop benches printed no figure (fixed after it; the tt
+figures below are single `signoff sim` runs of the fixed benches). The whole run has not
+been repeated on the final commit. "No DC point" means that the bench's
 operating point failed its check there (How the benches work); such runs print their
 figures as failed. The same list, with reasons, is `signoff/pending`.
 
