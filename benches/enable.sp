@@ -1,16 +1,16 @@
 * dulfe enable: from the EN-low operating point EN rises (1 kohm, 1 ns edge) at 10 us, at 10 pA
 * and at 10 nA of leakage (DR6). settled = 1 when OUT stays within 1% of full scale (10 mV)
 * of the EN-high operating point over the last 1 ms before 20 ms after EN rose; printed once
-* per leakage. The wake-up is benches/wake.inc's pass 1 (EN-low point, then 20 ms), and the
-* EN-high operating point is Newton's point from its end (checked: OUT at VBL, V1 in range).
+* per leakage. The wake-up is benches/wake.inc's pass 1 (EN-low point, 1 ns edge, then
+* 20 ms), and the EN-high operating point is Newton's point from its end (checked: OUT at
+* VBL, V1 in range). Standby current and IN are read at the wake-up's first point (EN low).
 .param ileak=10p
 .include detector.sp
 xdut in out en iref vdd vss dulfe
 .save i(vdd)
 .control
 set wake_stop = 20.02m
-alterparam ten = 1n
-set wake_only = 1
+set wake_passes = 1
 foreach leak 10p 10n
   alterparam ileak = $leak
 .endc
@@ -20,11 +20,10 @@ foreach leak 10p 10n
   if $op_good = 1
     let out_op = v(out)
     set out_op_s = "$&out_op"
-    setplot $low_plot
-    let standby_ua = i(vdd) * -1e6
-    let in_low = v(in)
-    print standby_ua in_low
     setplot $wake_plot
+    let standby_ua = i(vdd)[0] * -1e6
+    let in_low = v(in)[0]
+    print standby_ua in_low
     let out_op = $out_op_s
     meas tran vhi max v(out) from=19.01m to=20.01m
     meas tran vlo min v(out) from=19.01m to=20.01m

@@ -19,14 +19,10 @@ let vsup = v(vdd)[0]
 let supply_ua = -idd * 1e6
 let power_mw = (vsup * (-idd) + abs(viref) * 5e-6) * 1000
 print supply_ua power_mw
-* standby: EN low from t = 0 to 10 us, no first guess; the EN-low point may be a transient one
-alterparam en0 = 0
-alterparam guess = 0
-reset
-optran 1 1 1 1u 1m 0
-tran 10n 9u
-meas tran idds avg i(vdd) from=2u to=9u
-let standby_ua = -idds * 1e6
+* standby: the wake-up's first point, the EN-low operating point (a transient one where
+* Newton fails there), not a settled standby
+setplot $wake_plot
+let standby_ua = i(vdd)[0] * -1e6
 print standby_ua
 .endc
 .end

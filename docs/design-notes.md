@@ -118,9 +118,9 @@ the neighbouring blocks; they are not sign-off figures.
    through (19.75 mV/fC, 5.80 us), the enable bench keeps 1 ns; (h) under the planted
    sign fault there is no operating point, and a word printed in the figure's place
    reads as not measured, which the fault check does not take as a catch; the
-   channel bench prints 0 mV/fC there, below every limit of its rows. Open: at
-   ss, 3.0 V, -40 C the wake-up stops near the EN edge (10.6 us) and no bench has a
-   DC point there; ngspice's own start converges at tt and fast only at 10 nA.
+   channel bench prints 0 mV/fC there, below every limit of its rows. At ss, 3.0 V,
+   -40 C the wake-up stopped near the EN edge and no bench had a DC point there
+   (item 19 mends it).
 13. **The reset rang at 10 nA (fixed).** leakage_gain was 4.2..4.4% at fast, 85 C.
    Cause, from stage-by-stage runs: at 10 nA Mf's transconductance (about 250 nS)
    with Cf and the VGF buffer's 1..2 us response formed an underdamped loop at about
@@ -167,6 +167,31 @@ the neighbouring blocks; they are not sign-off figures.
    40 us, so a 50 fC pulse cannot start it (a hand estimate). Pedestal 20.8 nA, sink
    to about 260 nA. T_BLH 3.17..3.68 ms and phase margin 89.9..90.2 degrees in block
    runs at tt, slow and fast.
+
+19. **No DC point at ss, 3.0 V, -40 C; wake-ups that stop at the EN edge (fixed in the
+   benches).** Scratch decks of the merged channel (one process each, pass by pass):
+   (a) Newton from ngspice's own start, EN high, failed at all seven points tried (tt
+   27 and -40 C, ss -40, 27 and 85 C, ff -40 and 85 C), gmin and source stepping
+   included, so the benches no longer spend a Newton attempt on it (about 40 s a run);
+   (b) the EN-low point without a supply ramp came out as NaN at ss, -40 C (the 1 ms
+   transient operating point); KLU in place of Sparse moved the failures (EN-low point
+   failed at tt, -40 C; the wake-up still stopped at the edge at ss, -40 C); (c) from a
+   sane EN-low point the wake-up still stopped within 1 us of the EN edge at ss, -40 C
+   with a 1 us, 10 us or 100 us edge, edge at 10 us or at 1 ms, and at ss, 85 C with a
+   1 us edge after a ramped EN-low point; every node was NaN in the dump, so the node
+   ngspice names (IREF) is only the first in its list, not a cause; (d) a larger
+   maximum step (20..100 us) stopped at the edge at tt, -40 C, and itl4 = 100 did not
+   help; (e) a 5 ms wake-up was enough at tt, -40 C and ff, 85 C (Newton gave the
+   same point as after 30 ms) but not at tt, 27 C (OUT 148 mV below VBL, as at 16 ms
+   in item 12). What runs through: the EN-low point from a 3 ms transient with a 1 ms
+   supply ramp, then a 1 ns EN edge. It gave Newton's point at all six corner and
+   temperature points (tt, ss, ff at -40 and 85 C, and tt, 27 C), so it is pass 1 of
+   benches/wake.inc; passes 2 and 3 (no ramp, 1 us and 1 ns edges) run only when a
+   wake-up stops early. The EN-low point is no longer solved twice (the wake-up's own
+   first point is it; the enable and power benches read standby there). The cause of
+   the NaN at the edge is not found; it needs a finer look at the devices that switch
+   with ENI and ENB, and stays open for the enable bench, whose 1 ns edge is its
+   stimulus.
 
 ## Front end (csa, sf_buffer, reset_pz)
 
