@@ -20,6 +20,11 @@
 * ENABLE: high throughout (en0 = 1), or low until 10 us (en0 = 0, the wake-up)
 ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} {10u+ten} {vdd})
 
+* STEP HOLD: edges every 50 ns for 10 us after EN rises keep the solver's step short
+* there (a wake-up with 2 us steps stopped at the edge at tt and ss; docs/design-notes.md)
+vstep tstep 0 pulse(0 1 {10u+ten} 1n 1n 49n 100n 100)
+rstep tstep 0 1meg
+
 .control
 * no transient fallback: a failed Newton point lands far from VBL (traps.md)
 optran 1 1 1 1e-15 1e-13 0

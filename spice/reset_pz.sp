@@ -2,14 +2,12 @@
 
 .subckt reset_pz CSAOUT IN SUM1 VGF VDD
 
-* ---- Cf: the unit at 98.3% of its area (149.0 fF): Cz/Cf = 19.33 at
-* every cap corner (the edge term is not scaled), so the gain centres at
-* 19.7 mV/fC; CSAOUT steps Q/Cf (0.34 V at 50 fC) ----
-xcf   IN CSAOUT cap_cmim w=9.915u l=9.915u
-* ---- Mf: the unit at the same 98.3% of its width, so Mz/Mf = 19.33 =
-* Cz/Cf; source and well at CSAOUT, weak inversion at the leakage
-* current; carries the detector leakage and returns the charge ----
-xmf   IN VGF CSAOUT CSAOUT sg13_hv_pmos w=33.42u l=10u ng=4
+* ---- Cf: the unit at 100.6% of its area: Cz/Cf = 18.89 at every cap
+* corner, gain centred on the corners' spread; CSAOUT steps Q/Cf ----
+xcf   IN CSAOUT cap_cmim w=10.03u l=10.03u
+* ---- Mf: the unit at the same 100.6% of its width, Mz/Mf = Cz/Cf;
+* source and well at CSAOUT, weak inversion at the leakage current ----
+xmf   IN VGF CSAOUT CSAOUT sg13_hv_pmos w=34.2u l=10u ng=4
 
 * ---- Cz = 19 units of Cf, CSAOUT to SUM1 ----
 xcz1  SUM1 CSAOUT cap_cmim w=10u l=10u
