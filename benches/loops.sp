@@ -84,15 +84,22 @@ foreach leak 100p 10p 10n
     if $op_good = 0
       echo "phase_margin_deg = failed"
     else
-      alter @v.{$probe}.vz$k[acmag] = 1
+      * device names: alter takes @{$name}[acmag], not a name built inside the @ term
+      set vdev = v.{$probe}.vz$k
+      set idev = i.{$probe}.iz$k
+      * reset before each ac: an ac analysis leaves the solution vector unfit as the next
+      * operating point's start, and reset brings back the .nodeset first guess
+      reset
+      save all
+      alter @{$vdev}[acmag] = 1
       ac dec 20 0.1 1g
       let tv = -v($na)/v($nb)
       set plot_v = $curplot
-      alter @v.{$probe}.vz$k[acmag] = 0
-      alter @i.{$probe}.iz$k[acmag] = 1
+      reset
+      save all
+      alter @{$idev}[acmag] = 1
       ac dec 20 0.1 1g
-      alter @i.{$probe}.iz$k[acmag] = 0
-      let ti = -i(v.{$probe}.vz$k)/(1 + i(v.{$probe}.vz$k))
+      let ti = -i($vdev)/(1 + i($vdev))
       let tvv = {$plot_v}.tv
       let rr = -(1/(1/(1 + tvv) + 1/(1 + ti)) - 1)
       let rr_db = db(rr)

@@ -7,7 +7,8 @@ architecture's "Revision after the first cut" and the design review of the plan.
 the case that fails, its severity, the fix or the reason for none, the test or run in this
 project that covers it, and its status now. Every figure is from the schematic (no block
 is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml` inside
-`.ci/run` on a clean clone of commit 1d95cd1, recorded in the README's results table.
+`.ci/run` on a clean clone of commit 1d95cd1; "run 81ff748" is the whole `signoff run` on
+commit 81ff748, recorded in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -75,21 +76,21 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - each amplifier's loop bandwidth >= 60/tau; pole set measured as built
      - loops bench margins; tail and peaking_time rows
-     - first cut's block runs: A1 57, A2 97, A3 61 degrees; loops bench not measured yet (its probe names did not expand in the CI run; fixed, not rerun)
+     - loops bench (fixed after run 81ff748, single runs): A1 58.5..60.3, A2 89.2..104.0, A3 54.0..66.0 degrees at tt, slow, fast; 10 nA at slow and fast not yet measured (open)
    * - DR9
      - gain centred high for the fast corner
      - cap_cmim x0.9: 23.1 mV/fC at fast
      - serious
-     - gain centred at 19.66 mV/fC at tt by a 19.33 ratio
-     - gain row at fast, -40 C
-     - fast -40 C 22.08, fast 85 C 22.67 mV/fC (pulse bench): met
+     - gain centred on the corners' spread by an 18.89 ratio (Cf, Mf at 100.6% of a unit)
+     - function and gain rows at every corner
+     - run 81ff748: 17.27..22.61 mV/fC over every corner, charge and temperature: met (margin about 1.6% at both ends)
    * - DR10
      - undershoot budget used wrong inputs
      - tau ratio, BLH and PZ terms summed to 1.28%
      - serious
      - tau ratio +-2%, BLH <= 0.37%, PZ <= 0.3%
      - undershoot and baseline_30us rows, 16 mismatch samples at -40 and 85 C
-     - tt under 16 samples at -40 and 85 C (CI run): 12 of 32 samples measured, undershoot at most 0.91%, residue at most 0.20%; 20 samples no DC point (open)
+     - run 81ff748, tt, 16 samples at -40 and 85 C: 28 of 32 measured, undershoot at most 0.89%, residue at most 0.215%; 4 samples OUT 21..32 mV above VBL, outside the benches' check (open)
    * - DR11
      - PZ matching area basis wrong
      - 100 um^2 units give a 3.2% worst ratio error
@@ -103,7 +104,7 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - offset at V1 cut by one-sided ICONs after S1; ICONf1 one-sided with about 11 nA idle; pedestal 20.8 nA, sink about 260 nA
      - tail bench prints op_v1_mv (V1 - VR1) in every sample; noise bench's SUM1 share; leakage row at 10 nA
-     - V1 rests 0.5..2.2 mV below VR1 at the corners' points (CI run, op_v1_mv); in mismatch samples from 9.8 mV below to 1.7 mV above where a point exists; 20 of 32 samples had no point (open)
+     - run 81ff748: every one of the 32 tail samples has Newton's point with V1 inside ICONf1's range; 4 fail on OUT's offset (the BLH's, open)
    * - DR13
      - class-A ICONs after S1 cannot meet their noise line
      - SUM2 alone about 140 e-
@@ -117,14 +118,14 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - benches/wake.inc: Newton from ngspice's start, else from the run's own wake-up; net names only committed
      - enc, csa_stability, loop_stability rows at slow, -40 C and 10 nA
-     - Newton's point reached at tt (27, 85 C) and fast (-40, 85 C); slow, -40 C: the wake-up stops, no DC point (open)
+     - run 81ff748: Newton's point at every corner and temperature for channel, pulse, linearity, noise; some runs still void by a NaN (leakage tt -40 C, csa_loop slow) (open)
    * - DR15
      - neither BLH preset settles both leakages in 20 ms
      - 23..28 ms with the typical preset; VDD preset ends past the floor
      - serious
      - VH preset mid-span, two-way boost of about 15 nA stopping 0.13 V from VBL, delayed upward
      - enable bench at 10 pA and 10 nA, every corner (startup)
-     - block runs: 0.36..0.59 mV at 20 ms at tt, slow, fast; enable bench at slow: the wake-up stops (open)
+     - run 81ff748: settled at slow (10 pA, 10 nA), tt 10 nA, fast 10 pA; tt 10 pA misses by 156.7 mV (30 ms guess, single run), fast 10 nA has no point (open)
    * - DR16
      - zero-bias pseudo-resistors neither filter nor settle over temperature
      - 33 Mohm on 18 pF; 10^3..10^4 spread over temperature
@@ -166,14 +167,14 @@ is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml
      - serious
      - faster CSA loop, Cf/Mf ratio
      - docs/notes/gain.md stage by stage; gain row at slow
-     - front end within -0.13..+0.20%; the shaper's term +1.8% at fast, 85 C (open); slow, -40 C 17.67 mV/fC in scratch runs
+     - front end within -0.13..+0.20%; the shaper's term +1.8% at fast, 85 C (open); gain row met at slow (17.47, 17.79 mV/fC, run 81ff748)
    * - AR6
      - gain against leakage
      - 4.2% at fast, 85 C
      - serious
      - CSA compensation 0.34 pF; VGF buffer at 10 uA (the reset rang at 150 kHz)
      - leakage row at every corner
-     - CI run: 0.10..1.90% where measured (tt, fast -40 C); fast 85 C timed out; slow no DC point
+     - run 81ff748: 0.13..1.65% where measured (tt 85, slow -40/85, fast -40 C); tt -40 C void, fast 85 C no point at 10 nA (open)
    * - AR7
      - wake-up
      - 'timestep too small' at tt and slow; BLH 64 mV high at fast

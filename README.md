@@ -14,23 +14,25 @@ control pin.
 This is the second cut: every block is hand-written transistor-level SPICE,
 revised after the first cut (offsets and S1's range, one-sided ICONs after S1,
 filtered bias and references, a faster CSA loop and VGF buffer, a mid-span BLH
-preset with a two-way boost). The whole channel does its job at the typical and
-fast corners in the runs named below; at the slow corner's cold end no bench has a
-DC point yet, and several rows are not met or not measured there. What is open is
-listed in `signoff/pending`, which CI prints.
+preset with a two-way boost). The whole channel does its job at the typical, slow
+and fast corners at both ends of the temperature range in the run named below:
+gain, peaking time, nonlinearity (schematic), ENC (schematic) and power are met
+everywhere. What is open (tail samples whose baseline offset exceeds the benches'
+check, runs voided by a NaN in a Newton step, start-up at 10 pA and 10 nA, the drawn
+core, the model) is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
 ```
-            Cf 150 fF              Mf (PMOS 34/10, 1 unit)
+            Cf 152 fF              Mf (PMOS 34.2/10)     
          +----||--------+-------------[>|]------------+   Mf, Mz: gate VGF, source CSAOUT
          |              |                             |
  IN o----+--[csa]--OUTHI--[sf_buffer]--CSAOUT---------+
   5 pF     cascode,      NMOS follower  |             |
-  leakage  NMOS input    8 uA           +--||--+  Cz = 20 x Cf
-  out of IN 100 uA                      +-[>|]-+  Mz = 20 x Mf (separate units)
+  leakage  NMOS input    8 uA           +--||--+  Cz = 19 units = 18.9 x Cf
+  out of IN 100 uA                      +-[>|]-+  Mz = 19 units = 18.9 x Mf
                                                |
-                                             SUM1 (receives 20 x the detector current)
+                                             SUM1 (receives 18.9 x the detector current)
    +-------------------------------------------+---------------------------------+
    | S1: A1, C || ICONf1   S2: A2, C || ICONf2   S3: A3, C || ICONf3  (all one-sided) |
    |   V1 --ICONin2 (+, x3)--> SUM2      V2 --ICONin3 (-, x3)--> SUM3    V3 = OUT |
@@ -53,7 +55,7 @@ design-review table (DR1..DR16, AR1..AR7) and what covers each:
 |---|---|
 | spice/csa.sp | telescopic cascode CSA, NMOS input 1200/1 um (about 1.9 pF), 100 uA, 0.34 pF compensation |
 | spice/sf_buffer.sp | NMOS source follower OUTHI -> CSAOUT, 8 uA; power-down switches (CSAOUT and IN to VCR) |
-| spice/reset_pz.sp | Cf, Mf, 19 Cz and 19 Mz units as separate instances; Cf and Mf at 98.3% of a unit (ratio 19.33) |
+| spice/reset_pz.sp | Cf, Mf, 19 Cz and 19 Mz units as separate instances; Cf and Mf at 100.6% of a unit (ratio 18.89) |
 | spice/shaper_core.sp | six one-sided ICON cells, three 1.9 pF integration capacitors, references, clamps |
 | spice/shaper_amp.sp | two-stage Miller amplifier, used as A1, A2, A3 |
 | spice/blh.sp | baseline holder |
@@ -91,38 +93,34 @@ ranges, benches/crossings.toml, outside CI); `make layout`, `make lvs` and
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). "CI run" is the
-whole `signoff run signoff/dulfe.toml` inside `.ci/run` on a clean clone of commit
-1d95cd1 on 2026-12-23 (about 95 minutes on 8 cores; the run aims at 30 and misses
-that). That run ended SIGNOFF FAIL: the planted sign fault voided its run instead of
-failing function_tt (fixed after it: one run on a patched copy now misses function_tt
-with 0 mV/fC); its noise and loop benches printed no figure (fixed after it; the tt
-figures below are single `signoff sim` runs of the fixed benches). The whole run has not
-been repeated on the final commit. "No DC point" means that the bench's
-operating point failed its check there (How the benches work); such runs print their
-figures as failed. The same list, with reasons, is `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). "Run 81ff748" is the
+whole `signoff run signoff/dulfe.toml` on commit 81ff748 on 2026-12-23 (85 minutes on
+8 cores, against the 30 aimed at; verdict SIGNOFF OPEN: lock and the planted fault
+passed, every failing row listed in pending). Two benches changed after it (loops: its
+probes were never excited; enable: a 30 ms wake-up for Newton's guess), so their rows
+name single `signoff sim` runs too. "Void": ngspice stopped with a NaN in a Newton step,
+and the sign-off voids the run. The same list, with reasons, is `signoff/pending`.
 
 | row (limit) | result | run | status |
 |---|---|---|---|
-| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 20.17, 19.96, 19.61 mV/fC; peaking 5.85..5.90 us; baseline 0.909 V | CI run | met |
-| function: same, every corner | fast 23.13, 22.67, 22.06 mV/fC; slow (-40 C): no DC point | CI run | open |
-| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 85 C 20.17; fast -40 C 22.08, 85 C 22.67; slow 85 C 18.20 (CI run); tt -40 C 19.75 (single run with the 1 us wake-up edge); slow -40 C: no DC point | CI run | open |
-| peaking_time (4.5..7.5 us) | tt 85 C 5.98; fast -40 C 4.72, 85 C 4.87; slow 85 C 7.20 (CI run); tt -40 C 5.80 (single run); slow -40 C: no DC point | CI run | open |
-| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | tt 85 C 0.150%, slow 85 C 0.119%, fast 85 C 0.184%; at -40 C: no DC point | CI run | open |
-| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise) | 207 e- at tt, 27 C: shaper 130, BLH 99, csa 84, reset_pz 65, detector shot 62, bias 37 e-; largest devices: CSA input 72, Mf 63, BLH pedestal pair 45 and 45, ICONf1 output 38 e- | single run, tt 27 C | open (other corners not yet from the bench) |
-| undershoot after 50 fC, 16 samples (<= 1%) | tt only (the samples run at the typical corner), -40 and 85 C: 12 of 32 samples gave figures, worst 0.91% (85 C); 20 samples had no DC point or latched | CI run | open |
-| baseline_30us, 16 samples (<= 1%) | the same 12 samples: at most 0.20%; 20 samples: no DC point | CI run | open |
-| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC: tt -40 C 0.50 / 0.10%, tt 85 C 0.63 / 0.10%, fast -40 C 0.59 / 1.90%; fast 85 C timed out (10 min for two wake-ups, now 20); slow: no DC point | CI run | open |
-| power, tt (<= 1.0 mW) | 0.697 mW (supply 208 uA plus the reference input) | CI run | met |
-| csa_stability (>= 45 degrees) | 74.3 degrees at 4.67 MHz, tt (single run after the CI run, whose loop benches lost their probe nets to the first guess's .save lines; fixed) | CI run | open |
-| loop_stability (>= 45 degrees) | not measured: the loops bench's probe names did not expand in the CI run (fixed after it, not yet run); BLH loop 89.9..90.2 degrees in block runs | CI run | open |
-| startup, 20 ms from EN low (settled) | settled at fast 10 pA (3.5 mV), slow 10 pA (0.60 mV), tt 10 nA (5.8 mV); not settled at fast 10 nA, slow 10 nA, tt 10 pA | CI run | open |
+| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.72, 19.51, 19.17 mV/fC | run 81ff748 | met |
+| function: same, every corner | slow (-40 C) 17.56, 17.47, 17.27; fast (85 C) 22.61, 22.17, 21.56 mV/fC | run 81ff748 | met |
+| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 19.30 / 19.72; slow 17.47 / 17.79; fast 21.59 / 22.16 | run 81ff748 | met |
+| peaking_time (4.5..7.5 us) | tt 5.80 / 5.97; slow 7.00 / 7.20; fast 4.72 / 4.87 | run 81ff748 | met |
+| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.088..0.187% (worst fast, 85 C); stretch 0.3% met | run 81ff748 | met on the schematic; the extracted core is not drawn |
+| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 195 / 210 / 224, slow 213 / 228 / 241, fast 180 / 195 / 210 e-; stretch 200 e- missed | run 81ff748 | met on the schematic; the extracted core is not drawn |
+| undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: 28 of 32 samples at most 0.89%; samples 5 and 10 (both temperatures) held OUT 21.0..31.7 mV above VBL, outside the benches' 20 mV check | run 81ff748 | open |
+| baseline_30us, 16 samples (<= 1%) | the same 28 samples at most 0.215%; the same 4 fail the check | run 81ff748 | open |
+| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC: tt 85 C 0.60 / 0.13, slow -40 C 0.41 / 0.14, slow 85 C 0.50 / 0.23, fast -40 C 0.59 / 1.65%; tt -40 C void; fast 85 C no Newton point at 10 nA | run 81ff748 | open |
+| power, tt (<= 1.0 mW) | 0.697 mW; standby 28.8 uA at the EN-low point | run 81ff748 | met |
+| csa_stability (>= 45 degrees) | tt 74.3 at 4.77 MHz, fast 75.0 at 4.02 MHz; slow void | run 81ff748 | open |
+| loop_stability (>= 45 degrees) | A1 58.5..60.3, A2 89.2..104.0, A3 54.0..66.0, BLH 89.9..90.8 degrees (tt, slow, fast at 100 pA and 10 pA; tt at 10 nA) | single runs of the fixed loops bench | open (10 nA at slow and fast not measured) |
+| startup, 20 ms from EN low (settled) | slow 10 pA 1.4 mV, 10 nA 6.7 mV; tt 10 nA 6.7 mV; fast 10 pA 3.5 mV settled; tt 10 pA and fast 10 nA no Newton point (run 81ff748); with the 30 ms guess tt 10 pA misses by 156.7 mV | run 81ff748, single enable runs | open |
 | model_agreement (<= 3%) | the model is not built | - | open |
 
-Design-time figures from scratch decks of the whole channel (DC points by continuation,
-not sign-off): ENC 180..239 e- over tt, slow and fast at -40, 27 and 85 C; leakage_gain
-0.38..1.49% at 5 fC; CSA loop margin 70.8..74.0 degrees at 4.3..6.0 MHz; BLH T_BLH
-3.17..3.68 ms, margin about 90 degrees; stage-by-stage gain in docs/notes/gain.md.
+The crossings of the ranges (ss and ff at 3.0 V, passives against transistors) are in
+`docs/notes/crossings.md`. Design-time figures from scratch decks: BLH T_BLH 3.17..3.68
+ms; stage-by-stage gain in docs/notes/gain.md.
 
 ## How the benches work
 
@@ -132,17 +130,21 @@ channel (`spice/dulfe.sp`) with the bench's detector model
 of IN, each charge 20 ns flat with 5 ns edges), EN through 1 kohm with 1 ns
 edges, IREF sunk by an ideal 5 uA source and OUT loaded with 2 pF. Every pulse
 bench fails unless CSAOUT and OUT both rise. Every bench takes its operating
-point through `benches/wake.inc`: Newton's point from ngspice's own start, or,
-where that point fails its check, from a first guess that the run makes from its
-own EN-low wake-up (30 ms, same corner, temperature, leakage and mismatch sample):
-every net's last voltage becomes a .nodeset parameter (alterparam, reset) and
-Newton's point is taken from it. Only the net names are committed
+point through `benches/wake.inc`: Newton from ngspice's own start fails on this
+channel at every corner tried, so each run makes a first guess from its own wake-up
+(same corner, temperature, leakage and mismatch sample): the EN-low point from a 3 ms
+transient with a 1 ms supply ramp, EN rising with a 1 ns edge, 30 ms of wake-up with
+the step held short for 10 us after the edge; every net's last voltage becomes a
+.nodeset parameter (alterparam, reset) and Newton's point is taken from it. Two
+further passes (no supply ramp; 1 us and 1 ns edges) run only where a wake-up stops
+early, and the sign-off voids such a run anyway. Only the net names are committed
 (`benches/wake_nodes.inc`, generated by `tools/wake_nodes.py`); ngspice's
 transient fallback for a failed point is cut, so a failed point lands far from VBL.
 The point is accepted only with VBL up, OUT within 20 mV of VBL and V1 inside
 ICONf1's range (printed as op_out_mv and op_v1_mv in every run); otherwise the
 bench prints its figures as failed. The enable bench wakes the channel from its
-EN-low point and judges OUT against Newton's EN-high point. The loop benches copy
+EN-low point (pass 1 alone, 1 ns edge) and judges OUT against Newton's EN-high point;
+it and the power bench read the standby current at the wake-up's first point. The loop benches copy
 the channel's wiring with probes in it; `tests/test_bench_wiring.py` fails when a
 copy differs from spice/dulfe.sp or spice/shaper.sp.
 

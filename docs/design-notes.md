@@ -190,8 +190,49 @@ the neighbouring blocks; they are not sign-off figures.
    wake-up stops early. The EN-low point is no longer solved twice (the wake-up's own
    first point is it; the enable and power benches read standby there). The cause of
    the NaN at the edge is not found; it needs a finer look at the devices that switch
-   with ENI and ENB, and stays open for the enable bench, whose 1 ns edge is its
-   stimulus.
+   with ENI and ENB. After the gain change of item 20 pass 1 stopped again 0.5..0.6 us
+   after the edge at tt and ss, -40 C (a run with any stopped pass is void in the
+   sign-off, so passes 2 and 3 cannot rescue it there). Tried on those two runs: a
+   trapezoidal method and maxord = 2 stopped at the same place; a 10 ns edge and
+   breakpoints every 100 ns for 3 us after the edge ran through. A pulse source beside
+   the channel (benches/wake.inc, vstep: edges every 50 ns for 10 us after EN rises,
+   into 1 Mohm, not connected to the channel) now keeps the step short there; with it
+   both runs gave Newton's point (tt 19.17..19.72 mV/fC, ss, -40 C 17.27..17.56). The
+   crossings' pulse runs (before the pulse source) also stopped once 21 us after the
+   edge (ff, 3.0 V, -40 C), so stops later in the wake-up are still possible.
+20. **Gain over the window at fast, 0.5 fC (changed).** The channel bench gave 23.13
+   mV/fC at 0.5 fC, 22.67 at 5 fC and 22.06 at 50 fC at ff, 3.6 V, 85 C (limit 23):
+   small charges read 2..5% above large ones at every corner (ss, -40 C: 17.98, 17.87,
+   17.67). Not numerical: reltol 1e-5 on the same run gave the same 23.13. The spread
+   of the extremes over the corners (17.67 at ss, -40 C, 50 fC; 23.13 at ff, 85 C,
+   0.5 fC) is 1.309 against the window's 1.353, so the gain was centred on it: Cf and Mf
+   at 100.6% of the Cz and Mz units (Cz/Cf = 18.89, from 19.33), gain x 0.977. Channel
+   bench after it: ff 21.56..22.61, tt 19.17..19.72, ss, -40 C 17.27..17.56 mV/fC; the
+   margin is about 1.6% at both ends. Attempts on this row so far: N = 20 -> 19 (item
+   11), Cf/Mf at 98.3% (item 14), this one. The small-signal excess (probably the
+   one-sided ICONs' idle region) is not mended and is what limits the margin.
+
+
+21. **Whole run on commit 81ff748 (measured; open items listed).** Every corner and
+   temperature now has Newton's point for the channel, pulse, linearity and noise
+   benches; gain, peaking time, nonlinearity and ENC are met on the schematic at all of
+   them (README, Results). What it showed open: (a) the loops bench never excited its
+   probes: `alter @v.{$probe}.vz$k[acmag]` is silently ignored by ngspice (a one-resistor
+   deck gave 0 V), `alter @{$vdev}[acmag]` with the name set first works; and an ac
+   after an ac started its operating point from the first one's vectors and failed
+   (NaN); now the bench resets (bringing back the .nodeset guess) before each ac. Single
+   runs then gave every amplifier loop 54..104 degrees and the BLH loop about 90. (b)
+   Four of 32 tail samples held OUT 21..32 mV above VBL at a valid Newton point (V1 in
+   range, the wake-up ending at the same place): the BLH holds OUT at VBL plus its own
+   offset (about 7.5 mV at tt, nominal), which grows with leakage and heat (20..31 mV at
+   10 nA, ff, 85 C, crossings). The benches' 20 mV check stays; the BLH's offset is
+   open. (c) NaN stops still void some runs: the supply-ramped EN-low point at tt, -40 C,
+   10 pA (leakage) and at slow (csa_loop), and wake-ups 21..28 us after the edge at two
+   crossings. (d) With 20 ms of wake-up Newton failed at tt, 10 pA and fast, 10 nA in the
+   enable bench; it now wakes for 30 ms (20 ms judged), after which tt, 10 pA has a
+   point and misses the settling by 156.7 mV: the start-up at 10 pA is too slow there.
+   The whole run took 85 minutes on 8 cores (90 wake-ups of 30 ms, two to three minutes
+   each); the aim is 30.
 
 ## Front end (csa, sf_buffer, reset_pz)
 

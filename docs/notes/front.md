@@ -134,8 +134,9 @@ through the sink.
 
 copy Mz = N*Mf, Cz = N*Cf as separate unit instances (each instance
 draws its own mismatch): 19 Mz and 19 Cz units; Cf and Mf are the unit
-at 98.3%, so N = 19.33 and the gain centres at 19.7 mV/fC at tt
-(19.4 mV/fC with N = 19).
+at 100.6%, so N = 18.89 and the gain centres on the corners' spread
+(design-notes, channel item 20)
+
 CSAOUT follower output (sources and wells of Mf/Mz, bottom plates)
 IN     detector node (Mf drain, Cf top plate)
 SUM1   shaper virtual ground (Mz drains, Cz top plates)
