@@ -6,9 +6,10 @@
 * the state at the end becomes .nodeset values (alterparam, then reset: same corner,
 * temperature, leakage and mismatch sample) and Newton's point is taken from that guess.
 * Pass 1: EN-low point from a 3 ms transient with a 1 ms supply ramp, 1 ns EN edge (ran
-* through at tt, ss and ff, -40 and 85 C); pass 2: EN-low point from a 1 ms transient
-* without the ramp, 1 us edge; pass 3: as pass 2 with a 1 ns edge. A pass whose wake-up
-* stops early goes on to the next. Only node names are committed
+* through at tt, ss and ff, -40 and 85 C). Passes 2 (EN-low point from a 1 ms transient
+* without the ramp, 1 us edge) and 3 (as 2 with a 1 ns edge) run only where a bench sets
+* wake_passes: a stopped pass voids the run in the sign-off anyway, and a failed check
+* after a whole wake-up is a result, not a reason to retry. Only node names are committed
 * (benches/wake_nodes.inc, generated), never a value. $op_good = 1 only with OUT within
 * 20 mV of VBL and V1 inside ICONf1's range; the benches print their figures as failed
 * otherwise. A bench that loops over leakages wraps this block in its foreach. A bench
@@ -33,7 +34,7 @@ set wake_t = 30m
 if $?wake_stop
   set wake_t = $wake_stop
 end
-set last_pass = 3
+set last_pass = 1
 if $?wake_passes
   set last_pass = $wake_passes
 end

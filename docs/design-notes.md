@@ -232,7 +232,9 @@ the neighbouring blocks; they are not sign-off figures.
    enable bench; it now wakes for 30 ms (20 ms judged), after which tt, 10 pA has a
    point and misses the settling by 156.7 mV: the start-up at 10 pA is too slow there.
    The whole run took 85 minutes on 8 cores (90 wake-ups of 30 ms, two to three minutes
-   each); the aim is 30.
+   each); the aim is 30. Part of it was wasted: where pass 1's point failed its check,
+   passes 2 and 3 ran and the unramped EN-low point hung until the time-out (30 minutes
+   for each of 4 tail samples). Passes 2 and 3 now run only where a bench asks.
 
 ## Front end (csa, sf_buffer, reset_pz)
 
