@@ -1,7 +1,7 @@
 * dulfe enable: from the EN-low operating point EN rises (1 kohm, 1 ns edge) at 10 us, at 10 pA
 * and at 10 nA of leakage (DR6). settled = 1 when OUT stays within 1% of full scale (10 mV)
 * of the EN-high operating point over the last 1 ms before 20 ms after EN rose; printed once
-* per leakage. The wake-up is benches/wake.inc's pass 1 (EN-low point, 1 ns edge, then
+* per leakage. The wake-up is benches/wake.inc's (EN-low point, 1 ns edge, then
 * 30 ms, of which the first 20 are judged; the rest gives Newton a closer guess), and the
 * EN-high operating point is Newton's point from its end (checked: OUT at VBL, V1 in
 * range). Standby current and IN are read at the wake-up's first point (EN low).
@@ -11,7 +11,6 @@ xdut in out en iref vdd vss dulfe
 .save i(vdd)
 .control
 set wake_stop = 30m
-set wake_passes = 1
 foreach leak 10p 10n
   alterparam ileak = $leak
 .endc

@@ -5,16 +5,15 @@
 * newton_first. Each pass wakes the channel from its EN-low point for 30 ms (wake_stop);
 * the state at the end becomes .nodeset values (alterparam, then reset: same corner,
 * temperature, leakage and mismatch sample) and Newton's point is taken from that guess.
-* Pass 1: EN-low point from a 3 ms transient with a 1 ms supply ramp, 1 ns EN edge (ran
-* through at tt, ss and ff, -40 and 85 C). Passes 2 (EN-low point from a 1 ms transient
-* without the ramp, 1 us edge) and 3 (as 2 with a 1 ns edge) run only where a bench sets
-* wake_passes: a stopped pass voids the run in the sign-off anyway, and a failed check
-* after a whole wake-up is a result, not a reason to retry. Only node names are committed
+* The wake-up: EN-low point from a 3 ms transient with a 1 ms supply ramp, 1 ns EN edge
+* (ran through at tt, ss and ff, -40 and 85 C). There is no retry: a stopped wake-up voids
+* the run in the sign-off anyway, and a failed check after a whole wake-up is a result.
+* Only node names are committed
 * (benches/wake_nodes.inc, generated), never a value. $op_good = 1 only with OUT within
 * 20 mV of VBL and V1 inside ICONf1's range; the benches print their figures as failed
 * otherwise. A bench that loops over leakages wraps this block in its foreach. A bench
-* may set wake_stop, wake_first and wake_passes (the first and last pass) before it;
-* $wake_plot then names the last wake-up, whose first point is its EN-low operating point.
+* may set wake_stop (the wake-up's length) before it; $wake_plot then names the wake-up,
+* whose first point is its EN-low operating point.
 
 .param en0=1 guess=0 ten=1n
 
@@ -30,49 +29,33 @@ rstep tstep 0 1meg
 * no transient fallback: a failed Newton point lands far from VBL (traps.md)
 optran 1 1 1 1e-15 1e-13 0
 let op_ok = 0
-set wake_t = 30m
+set wake_t = 10m
 if $?wake_stop
   set wake_t = $wake_stop
 end
-set last_pass = 1
-if $?wake_passes
-  set last_pass = $wake_passes
-end
 set first_pass = 1
-if $?wake_first
-  set first_pass = $wake_first
-end
 if $?newton_first
   set first_pass = 0
 end
 set wake_collect = 0
-foreach pass 0 1 2 3
-  if op_ok = 0 & $pass >= $first_pass & $pass <= $last_pass
+foreach pass 0 1
+  if op_ok = 0 & $pass >= $first_pass
     set wake_collect = 0
     set try_newton = 1
     if $pass >= 1
       * WAKE-UP FROM EN LOW
       alterparam en0 = 0
       alterparam guess = 0
-      if $pass = 2
-        alterparam ten = 1u
-      else
-        alterparam ten = 1n
-      end
       reset
       * the EN-low point may come from a transient: it only starts the wake-up
-      if $pass = 1
-        optran 1 1 1 1u 3m 1m
-      else
-        optran 1 1 1 1u 1m 0
-      end
+      optran 1 1 1 1u 3m 1m
       tran 5u $wake_t 0 2u
       set wake_plot = $curplot
       optran 1 1 1 1e-15 1e-13 0
       let nlast = length(time) - 1
       let wake_end = $wake_t
       if time[nlast] < 0.999 * wake_end
-        echo "wake-up of pass $pass stopped early"
+        echo "wake-up stopped early"
         set try_newton = 0
       else
         set wake_collect = 1

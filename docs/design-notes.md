@@ -234,7 +234,43 @@ the neighbouring blocks; they are not sign-off figures.
    The whole run took 85 minutes on 8 cores (90 wake-ups of 30 ms, two to three minutes
    each); the aim is 30. Part of it was wasted: where pass 1's point failed its check,
    passes 2 and 3 ran and the unramped EN-low point hung until the time-out (30 minutes
-   for each of 4 tail samples). Passes 2 and 3 now run only where a bench asks.
+   for each of 4 tail samples). Passes 2 and 3 were then taken out of benches/wake.inc.
+
+22. **The BLH's offset: OUT up to 32 mV above VBL (fixed).** Cause, from a scratch deck of
+   the BLH alone (VH held by a source, OUT swept, the zero of the hold node's current
+   read as the offset; /work/scratch is not committed): (a) a systematic part that grew
+   with VH, about 7 mV at tt at VH = 0.8 V and up to 27 mV at ff, 85 C, VH = 1.6 V. The
+   integrator's current is I/1024 = 0.1 nA and its transconductance to VH only about 0.7
+   nS, so every picoampere at VH is 1.5 mV at OUT. Most of it was the simulator's rshunt
+   (1 pA per volt at every node; each cap_cmim unit has an inner node, nine nodes on VH
+   with Ch in eight units), the rest leakage of the off up-boost outputs (about 14 pA at
+   ff, 85 C) and the unequal Vds of the two 1/1024 stacks (the OUT side's drain at 0.25
+   V, the VBL side's at VH), whose drain leakage differs at ff, 85 C. (b) A random part of
+   10.7 mV rms (32 seeds, tt, 27 C): the subthreshold mirrors of the 1/1024 chain, the
+   single-unit NMOS 1:1 mirror most. Fix: the chain's units at four times the area (w=4u
+   l=8u), the 1:1 mirror as two 8-unit stacks, PMOS cascodes on both 1/1024 stacks and
+   an NMOS cascode on the 1:1 output (both stacks now at the same Vds whatever VH is),
+   the boost mirrors at w=0.5u l=16u (a sixteenth of the off current), Ch as two
+   units of 5.05 pF. The same deck then gave (rshunt 1e12 as in the sign-off) -4.3..+8.4
+   mV over VH 0.7..1.6 V at tt, ss and ff, -40..85 C, and 3.1..3.5 mV rms (32 seeds,
+   tt, -40 and 85 C), worst sample 8.9 mV. In the channel (tail bench, tt, -40 C,
+   seven samples) OUT sat 0.6..-3.8 mV from VBL at Newton's point, and the channel
+   bench at tt gave -2.2 mV (was about 7.5) with the gain unchanged (19.17..19.77
+   mV/fC). Tried and dropped: rshunt 1e14 (the offset went to 0.2 mV at tt, but the
+   BLH deck found no DC point at ff, -40 C). The added poles (1/1024 nodes at about
+   1 kHz and up) sit far above the BLH loop's crossover near 45 Hz.
+
+23. **Start-up at tt, 10 pA: OUT parked 149 mV below VBL (fixed).** A wake-up dump
+   (enable bench's deck, tt, 27 C, 10 pA, scratch) showed OUT resting at VBL - 149 mV
+   from 50 us to 25 ms while VH crept down from its preset at about 14 mV/ms: with V1 at
+   the rail, OUT cannot go further below VBL than about 150 mV (the one-sided ICONs'
+   floor), and the down-boost started only at about the same 150 mV, so it never
+   engaged and VH moved with gm1's saturated current alone (I/1024 into 10 pF). Fix: the
+   down-boost's bleed doubled (two psl units, 41.6 nA), so it starts with OUT about 90 mV
+   below VBL and gives at most about 31 nA. The same dump after it: VH at its target by
+   0.5 ms (overshooting it by about 33 mV), OUT -56 mV at 5 ms, then the BLH's own
+   loop (about 6 ms at that size) to -5.5 mV at 20 ms; the enable bench at tt gave a
+   settling error of 4.2 mV at 10 pA (limit 10 mV).
 
 ## Front end (csa, sf_buffer, reset_pz)
 
