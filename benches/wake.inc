@@ -2,7 +2,7 @@
 * Included by every bench of the whole channel after detector.sp, with the channel as xdut.
 * Newton from ngspice's own start fails on the EN-high channel (tt, ss and ff, -40..85 C
 * tried; docs/design-notes.md, channel item 12), so it runs only where a bench sets
-* newton_first. Each pass wakes the channel from its EN-low point for 30 ms (wake_stop);
+* newton_first. The wake-up runs from the EN-low point for 10 ms (wake_stop);
 * the state at the end becomes .nodeset values (alterparam, then reset: same corner,
 * temperature, leakage and mismatch sample) and Newton's point is taken from that guess.
 * The wake-up: EN-low point from a 3 ms transient with a 1 ms supply ramp, 1 ns EN edge
