@@ -6,9 +6,8 @@ first cut (DR12..DR16) and the revision's own items (AR1..AR7), as listed in the
 architecture's "Revision after the first cut" and the design review of the plan. For each:
 the case that fails, its severity, the fix or the reason for none, the test or run in this
 project that covers it, and its status now. Every figure is from the schematic (no block
-is drawn yet) and names its run; "CI run" is the `signoff run signoff/dulfe.toml` inside
-`.ci/run` on a clean clone of commit 1d95cd1; "run 81ff748" is the whole `signoff run` on
-commit 81ff748, recorded in the README's results table.
+is drawn yet) and names its run; "run 491dc7c" is the whole `signoff run
+signoff/dulfe.toml` on commit 491dc7c, recorded in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -27,70 +26,70 @@ commit 81ff748, recorded in the README's results table.
      - serious
      - ICONin3 inverting (it sinks for V2 rising), every other ICON resistor-like
      - every pulse bench fails unless CSAOUT and OUT rise; planted fault tests/faults/iconin3_sign.patch must fail function_tt; loops prints the A2 and A3 breaks
-     - met at tt: OUT rises, 19.61..20.17 mV/fC (CI run); the planted fault voided the run in the CI run (a crash, no catch) and fails function_tt with 0 mV/fC after the channel bench's fix (single run on a patched copy)
+     - run 491dc7c: OUT rises at every corner, 17.28..22.64 mV/fC; the planted fault is caught (fails function_tt)
    * - DR2
      - signal and leakage signs contradicted
      - a bench drawing current into IN steps CSAOUT down and OUT 1 V below VBL
      - serious
      - both are conventional current out of IN (benches/detector.sp)
      - every pulse bench fails unless CSAOUT and OUT rise
-     - met where benches have a DC point (CSAOUT step 33 mV at 5 fC, tt, 85 C, pulse bench)
+     - run 491dc7c: every pulse bench's rise check passed wherever it had a point (CSAOUT step 29..36 mV at 5 fC)
    * - DR3
      - gain chain did not close
      - equal ICONs give 2 mV/fC
      - serious
      - A2 = A3 = 3 by unit counts, k = 1.0
      - function_tt, function, gain rows
-     - met at tt (19.61..20.17), tt 85 C 20.17, fast 85 C 22.67, fast -40 C 22.08 mV/fC; slow: no DC point
+     - run 491dc7c: 17.28..22.64 mV/fC over every corner, charge and temperature: met
    * - DR4
      - ICONf1's idle noise on SUM1 uncounted
      - class-A ICONf1 at 260 nA adds 250..400 e-
      - serious
      - one-sided ICONf1 idling at about 11 nA from a 100 nA mirror input
      - noise bench's block shares and five largest devices; enc row at -40, 27, 85 C
-     - open: enc 207 e- at tt, 27 C (noise bench, single run), BLH 99 e-, ICONf1's output 38 e-: the SUM1 line is over its 80 e-; other corners not yet from the bench
+     - run 491dc7c: enc 179..240 e- (met); the SUM1 line is still over its 80 e- (BLH 114 e-, slow 85 C): open as enc_budget_lines
    * - DR5
      - BLH loop speed followed the leakage; a one-way sink locks up
      - T_BLH 1000x over 10 pA..10 nA; at 10 pA an offset opens the loop
      - serious
      - two-way linear V-to-I, 20.8 nA pedestal, sink to about 260 nA
      - loops bench at 10 pA, 100 pA, 10 nA; enable at 10 pA and 10 nA; leakage row
-     - block runs: T_BLH 3.17..3.68 ms, margin 89.9..90.2 degrees at tt, slow and fast; loops and enable benches at slow: no DC point
+     - run 491dc7c: BLH loop 86.7..88.0 degrees at 43..47 Hz at 10 pA, 100 pA and 10 nA at tt, slow, fast; startup and leakage rows met
    * - DR6
      - power-down left IN, IREF and the hold node floating
      - IN runs down at 2 V/ms at 10 nA
      - serious
      - VGF and CSAOUT held from always-on replicas, IN clamped, IREF into a dummy diode, VH preset, OUT at VSS
      - enable bench from the EN-low point at 10 pA and 10 nA; standby current
-     - EN-low point converges (by a transient at tt, 27 C); standby 11..17 uA (block runs); at slow the wake-up stops near the EN edge
+     - run 491dc7c: every EN-low point but one (tail sample 2, tt, -40 C, a NaN) converged; standby 23.6..28.2 uA; startup met
    * - DR7
      - peaking time over 7.5 us at slow, 85 C
      - 6.0 x 1.1 x 1.1 x 1.011 = 7.34 us before non-RC terms
      - serious
      - tp centred at 5.85..5.9 us at tt with the real amplifiers
      - peaking_time row at -40 and 85 C
-     - tt 85 C 5.98 us, fast 85 C 4.87 us (pulse bench); slow 85 C 7.19 us in scratch runs; slow -40 C: no DC point
+     - run 491dc7c: 4.72..7.21 us at every corner and both temperatures: met
    * - DR8
      - amplifier bandwidth of 30/tau detunes the pole set
      - negative lobe of 1.2..2.2% near 5 tau
      - serious
      - each amplifier's loop bandwidth >= 60/tau; pole set measured as built
      - loops bench margins; tail and peaking_time rows
-     - loops bench (fixed after run 81ff748, single runs): A1 58.5..60.3, A2 89.2..104.0, A3 54.0..66.0 degrees at tt, slow, fast; 10 nA at slow and fast not yet measured (open)
+     - run 491dc7c: A1 58.3..60.4, A2 89.2..104.0, A3 54.0..66.0 degrees at every corner and leakage: met; tail rows met in 30 of 32 samples
    * - DR9
      - gain centred high for the fast corner
      - cap_cmim x0.9: 23.1 mV/fC at fast
      - serious
      - gain centred on the corners' spread by an 18.89 ratio (Cf, Mf at 100.6% of a unit)
      - function and gain rows at every corner
-     - run 81ff748: 17.27..22.61 mV/fC over every corner, charge and temperature: met (margin about 1.6% at both ends)
+     - run 491dc7c: 17.28..22.64 mV/fC: met (margin about 1.6% at both ends)
    * - DR10
      - undershoot budget used wrong inputs
      - tau ratio, BLH and PZ terms summed to 1.28%
      - serious
      - tau ratio +-2%, BLH <= 0.37%, PZ <= 0.3%
      - undershoot and baseline_30us rows, 16 mismatch samples at -40 and 85 C
-     - run 81ff748, tt, 16 samples at -40 and 85 C: 28 of 32 measured, undershoot at most 0.89%, residue at most 0.215%; 4 samples OUT 21..32 mV above VBL, outside the benches' check (open)
+     - run 491dc7c, tt, 16 samples at -40 and 85 C: 30 of 32 measured, undershoot at most 0.902%, residue at most 0.291%; 2 samples give no value (a NaN in the EN-low point; a Newton failure that a 30 ms wake-up did not mend): open
    * - DR11
      - PZ matching area basis wrong
      - 100 um^2 units give a 3.2% worst ratio error
@@ -104,35 +103,35 @@ commit 81ff748, recorded in the README's results table.
      - serious
      - offset at V1 cut by one-sided ICONs after S1; ICONf1 one-sided with about 11 nA idle; pedestal 20.8 nA, sink about 260 nA
      - tail bench prints op_v1_mv (V1 - VR1) in every sample; noise bench's SUM1 share; leakage row at 10 nA
-     - run 81ff748: every one of the 32 tail samples has Newton's point with V1 inside ICONf1's range; 4 fail on OUT's offset (the BLH's, open)
+     - run 491dc7c: V1 within ICONf1's range in every tail sample with a point; the BLH's own offset cut to -5.0..+6.7 mV at OUT (design-notes item 22; was up to 32 mV)
    * - DR13
      - class-A ICONs after S1 cannot meet their noise line
      - SUM2 alone about 140 e-
      - serious
      - every ICON after S1 one-sided, 25..75 nA idle, idles cancel on SUM2 and SUM3
      - noise bench's five largest devices; nonlinearity at 0.5 fC; tail rows
-     - ICONs after S1 93 e- against 80 (scratch, tt): open; nonlinearity 0.014..0.25% with no kink (scratch)
+     - ICONs after S1 93 e- against 80 (scratch, tt): open; nonlinearity 0.094..0.193% (run 491dc7c)
    * - DR14
      - the wake-up fallback gives no operating point to .noise and .ac
      - a transient start is no Newton point
      - serious
      - benches/wake.inc: Newton from ngspice's start, else from the run's own wake-up; net names only committed
      - enc, csa_stability, loop_stability rows at slow, -40 C and 10 nA
-     - run 81ff748: Newton's point at every corner and temperature for channel, pulse, linearity, noise; some runs still void by a NaN (leakage tt -40 C, csa_loop slow) (open)
+     - run 491dc7c: Newton's point at every corner, temperature and leakage for every bench but two tail samples (one NaN in the EN-low point, one Newton failure from the 10 and the 30 ms guess): open
    * - DR15
      - neither BLH preset settles both leakages in 20 ms
      - 23..28 ms with the typical preset; VDD preset ends past the floor
      - serious
      - VH preset mid-span, two-way boost of about 15 nA stopping 0.13 V from VBL, delayed upward
      - enable bench at 10 pA and 10 nA, every corner (startup)
-     - run 81ff748: settled at slow (10 pA, 10 nA), tt 10 nA, fast 10 pA; tt 10 pA misses by 156.7 mV (30 ms guess, single run), fast 10 nA has no point (open)
+     - run 491dc7c: settled at tt, slow and fast, 10 pA and 10 nA (3.7..9.2 mV of 10): met; down-boost now from about 90 mV (design-notes item 23)
    * - DR16
      - zero-bias pseudo-resistors neither filter nor settle over temperature
      - 33 Mohm on 18 pF; 10^3..10^4 spread over temperature
      - moderate
      - current-biased MOS resistors (load gates 40..55 Hz, VBL about 50 Hz); VR1, VCN, VSR not filtered
      - noise bench's bias share at -40 and 85 C; enable at -40 C
-     - bias share 38 e- at tt (scratch); VR1 14, VCN 31, VSR 21 e- unfiltered (open)
+     - bias share 48 e- (slow 85 C, run 491dc7c); VR1, VCN, VSR unfiltered (open)
    * - AR1
      - offsets and S1's range
      - V1 rested 28 mV below to 26 mV above VR1; slow tails, latches
@@ -146,7 +145,7 @@ commit 81ff748, recorded in the README's results table.
      - serious
      - as DR16
      - noise bench
-     - ENC 180..239 e- in scratch runs against 662; see DR16
+     - ENC 179..240 e- (run 491dc7c) against 662 before; see DR16
    * - AR3
      - ICON cells after S1
      - class-A linear only within twice the idle
@@ -167,14 +166,14 @@ commit 81ff748, recorded in the README's results table.
      - serious
      - faster CSA loop, Cf/Mf ratio
      - docs/notes/gain.md stage by stage; gain row at slow
-     - front end within -0.13..+0.20%; the shaper's term +1.8% at fast, 85 C (open); gain row met at slow (17.47, 17.79 mV/fC, run 81ff748)
+     - front end within -0.13..+0.20%; the shaper's term +1.8% at fast, 85 C (open); gain row met at slow (17.49, 17.82 mV/fC, run 491dc7c)
    * - AR6
      - gain against leakage
      - 4.2% at fast, 85 C
      - serious
      - CSA compensation 0.34 pF; VGF buffer at 10 uA (the reset rang at 150 kHz)
      - leakage row at every corner
-     - run 81ff748: 0.13..1.65% where measured (tt 85, slow -40/85, fast -40 C); tt -40 C void, fast 85 C no point at 10 nA (open)
+     - run 491dc7c: 0.01..1.67% at every corner and both temperatures: met
    * - AR7
      - wake-up
      - 'timestep too small' at tt and slow; BLH 64 mV high at fast

@@ -93,34 +93,35 @@ ranges, benches/crossings.toml, outside CI); `make layout`, `make lvs` and
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). "Run 81ff748" is the
-whole `signoff run signoff/dulfe.toml` on commit 81ff748 on 2026-12-23 (85 minutes on
-8 cores, against the 30 aimed at; verdict SIGNOFF OPEN: lock and the planted fault
-passed, every failing row listed in pending). Two benches changed after it (loops: its
-probes were never excited; enable: a 30 ms wake-up for Newton's guess), so their rows
-name single `signoff sim` runs too. "Void": ngspice stopped with a NaN in a Newton step,
-and the sign-off voids the run. The same list, with reasons, is `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). "Run 491dc7c" is the
+whole `signoff run signoff/dulfe.toml` on commit 491dc7c on 2026-12-24 (39 minutes on
+8 cores, against the 30 aimed at; 71 minutes before the 10 ms wake-up). Its verdict was
+SIGNOFF FAIL for one reason only: four rows met at every corner (leakage_gain,
+csa_stability, loop_stability, startup) were still listed in `signoff/pending`; they left
+it after the run. Lock and the planted fault passed. "Void": ngspice stopped with a NaN in a Newton step, and the
+sign-off voids the run. The same list, with reasons, is `signoff/pending`.
 
 | row (limit) | result | run | status |
 |---|---|---|---|
-| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.72, 19.51, 19.17 mV/fC | run 81ff748 | met |
-| function: same, every corner | slow (-40 C) 17.56, 17.47, 17.27; fast (85 C) 22.61, 22.17, 21.56 mV/fC | run 81ff748 | met |
-| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 19.30 / 19.72; slow 17.47 / 17.79; fast 21.59 / 22.16 | run 81ff748 | met |
-| peaking_time (4.5..7.5 us) | tt 5.80 / 5.97; slow 7.00 / 7.20; fast 4.72 / 4.87 | run 81ff748 | met |
-| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.088..0.187% (worst fast, 85 C); stretch 0.3% met | run 81ff748 | met on the schematic; the extracted core is not drawn |
-| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 195 / 210 / 224, slow 213 / 228 / 241, fast 180 / 195 / 210 e-; stretch 200 e- missed | run 81ff748 | met on the schematic; the extracted core is not drawn |
-| undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: 28 of 32 samples at most 0.89%; samples 5 and 10 (both temperatures) held OUT 21.0..31.7 mV above VBL, outside the benches' 20 mV check | run 81ff748 | open |
-| baseline_30us, 16 samples (<= 1%) | the same 28 samples at most 0.215%; the same 4 fail the check | run 81ff748 | open |
-| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC: tt 85 C 0.60 / 0.13, slow -40 C 0.41 / 0.14, slow 85 C 0.50 / 0.23, fast -40 C 0.59 / 1.65%; tt -40 C void; fast 85 C no Newton point at 10 nA | run 81ff748 | open |
-| power, tt (<= 1.0 mW) | 0.697 mW; standby 28.8 uA at the EN-low point | run 81ff748 | met |
-| csa_stability (>= 45 degrees) | tt 74.3 at 4.77 MHz, fast 75.0 at 4.02 MHz; slow void | run 81ff748 | open |
-| loop_stability (>= 45 degrees) | A1 58.5..60.3, A2 89.2..104.0, A3 54.0..66.0, BLH 89.9..90.8 degrees (tt, slow, fast at 100 pA and 10 pA; tt at 10 nA) | single runs of the fixed loops bench | open (10 nA at slow and fast not measured) |
-| startup, 20 ms from EN low (settled) | slow 10 pA 1.4 mV, 10 nA 6.7 mV; tt 10 nA 6.7 mV; fast 10 pA 3.5 mV settled; tt 10 pA and fast 10 nA no Newton point (run 81ff748); with the 30 ms guess tt 10 pA misses by 156.7 mV | run 81ff748, single enable runs | open |
+| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.77, 19.54, 19.17 mV/fC | run 491dc7c | met |
+| function: same, every corner | slow (-40 C) 17.60, 17.49, 17.28; fast (85 C) 22.64, 22.18, 21.57 mV/fC | run 491dc7c | met |
+| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 19.33 / 19.76; slow 17.49 / 17.82; fast 21.61 / 22.18 | run 491dc7c | met |
+| peaking_time (4.5..7.5 us) | tt 5.80 / 5.98; slow 7.00 / 7.21; fast 4.72 / 4.87 | run 491dc7c | met |
+| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.094..0.193% (worst fast, 85 C); stretch 0.3% met | run 491dc7c | met on the schematic; the extracted core is not drawn |
+| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 194 / 209 / 223, slow 212 / 227 / 240, fast 179 / 195 / 210 e-; stretch 200 e- missed | run 491dc7c | met on the schematic; the extracted core is not drawn |
+| undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: 30 of 32 samples at most 0.902%, OUT -5.0..+6.7 mV from VBL; sample 2 (-40 C) void in its EN-low point, sample 9 (-40 C) no Newton point (from a 30 ms wake-up neither, single run) | run 491dc7c | open |
+| baseline_30us, 16 samples (<= 1%) | the same 30 samples at most 0.291%; the same 2 give no value | run 491dc7c | open |
+| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC at -40 / 85 C: tt 0.53 / 0.07, 0.68 / 0.13; slow 0.45 / 0.13, 0.56 / 0.24; fast 0.65 / 1.67, 0.73 / 0.01% | run 491dc7c | met |
+| power, tt (<= 1.0 mW) | 0.697 mW; standby 23.6 uA at the EN-low point | run 491dc7c | met |
+| csa_stability (>= 45 degrees) | tt 74.3 at 4.77 MHz, slow 73.0 at 5.56 MHz, fast 75.0 at 4.02 MHz | run 491dc7c | met |
+| loop_stability (>= 45 degrees), 10 pA, 100 pA, 10 nA | A1 58.3..60.4, A2 89.2..104.0, A3 54.0..66.0 degrees (2.6..4.0 MHz), BLH 86.7..88.0 degrees (43..47 Hz) at tt, slow, fast | run 491dc7c | met |
+| startup, 20 ms from EN low (settled within 10 mV) | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 9.2 / 7.2 mV, fast 3.8 / 3.7 mV | run 491dc7c | met |
 | model_agreement (<= 3%) | the model is not built | - | open |
 
 The crossings of the ranges (ss and ff at 3.0 V, passives against transistors) are in
-`docs/notes/crossings.md`. Design-time figures from scratch decks: BLH T_BLH 3.17..3.68
-ms; stage-by-stage gain in docs/notes/gain.md.
+`docs/notes/crossings.md`; they ran on earlier commits and have not been repeated on the
+BLH of design-notes items 22 and 23. Design-time figures from scratch decks: BLH T_BLH
+3.17..3.68 ms; stage-by-stage gain in docs/notes/gain.md.
 
 ## How the benches work
 
@@ -133,17 +134,18 @@ bench fails unless CSAOUT and OUT both rise. Every bench takes its operating
 point through `benches/wake.inc`: Newton from ngspice's own start fails on this
 channel at every corner tried, so each run makes a first guess from its own wake-up
 (same corner, temperature, leakage and mismatch sample): the EN-low point from a 3 ms
-transient with a 1 ms supply ramp, EN rising with a 1 ns edge, 30 ms of wake-up with
+transient with a 1 ms supply ramp, EN rising with a 1 ns edge, 10 ms of wake-up with
 the step held short for 10 us after the edge; every net's last voltage becomes a
-.nodeset parameter (alterparam, reset) and Newton's point is taken from it. Two
-further passes (no supply ramp; 1 us and 1 ns edges) exist for raw ngspice work and run
-only where a bench asks for them: the sign-off voids a run whose wake-up stopped anyway. Only the net names are committed
+.nodeset parameter (alterparam, reset) and Newton's point is taken from it. There is
+no retry: the sign-off voids a run whose wake-up stopped, and a point that fails its
+check after a whole wake-up is a result. Only the net names are committed
 (`benches/wake_nodes.inc`, generated by `tools/wake_nodes.py`); ngspice's
 transient fallback for a failed point is cut, so a failed point lands far from VBL.
 The point is accepted only with VBL up, OUT within 20 mV of VBL and V1 inside
 ICONf1's range (printed as op_out_mv and op_v1_mv in every run); otherwise the
 bench prints its figures as failed. The enable bench wakes the channel from its
-EN-low point (pass 1 alone, 1 ns edge) and judges OUT against Newton's EN-high point;
+EN-low point for 30 ms (1 ns edge), judges OUT over 19..20 ms against Newton's
+EN-high point;
 it and the power bench read the standby current at the wake-up's first point. The loop benches copy
 the channel's wiring with probes in it; `tests/test_bench_wiring.py` fails when a
 copy differs from spice/dulfe.sp or spice/shaper.sp.

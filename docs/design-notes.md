@@ -272,6 +272,23 @@ the neighbouring blocks; they are not sign-off figures.
    loop (about 6 ms at that size) to -5.5 mV at 20 ms; the enable bench at tt gave a
    settling error of 4.2 mV at 10 pA (limit 10 mV).
 
+24. **Whole run too long: 30 ms wake-ups (changed).** Each bench's first guess came from
+   30 ms of wake-up, two to four minutes a run, about 90 runs (71 minutes on 8 cores
+   in CI, aim 30). With the BLH of items 22 and 23 the channel is near its point well
+   before 10 ms, and Newton needs only a guess in its basin: channel (tt, slow, fast)
+   and pulse (six corner and temperature points) from 10 ms wake-ups gave Newton's
+   point everywhere, with the wake-up ending 14..58 mV from VBL, and the same gains as
+   from 30 ms (tt 19.17..19.77 mV/fC; signoff sim of commit b5c4bdf's tree, w10 runs,
+   2.2..3.2 minutes each with seven runs side by side). wake.inc's default is now 10
+   ms; the enable bench keeps 30 ms (20 judged). Found on the way: the enable bench's
+   settling error at slow, 10 pA (9.2 mV, limit 10) is mostly not the BLH: OUT - VBL was
+   -7.9 mV at 19 ms in a wake-up dump and -3.9 mV at Newton's point, so VBL itself
+   sits about 5 mV (or 13 mV the other way) from its Newton value, while it moved only
+   0.02 mV between 10 and 30 ms. VBL is always on in the channel, but the bench starts from a 3 ms
+   supply-ramp transient, so a node of VBL's filter with a time constant of seconds is
+   not at its DC value when EN rises. A real chip's supply has been up for longer; the
+   bench's start is the pessimistic side and stays as it is.
+
 ## Front end (csa, sf_buffer, reset_pz)
 
 Load PMOS in triode at first (cascode too narrow); CSA loop uncompensated
