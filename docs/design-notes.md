@@ -289,6 +289,28 @@ the neighbouring blocks; they are not sign-off figures.
    not at its DC value when EN rises. A real chip's supply has been up for longer; the
    bench's start is the pessimistic side and stays as it is.
 
+25. **Whole run on commit 491dc7c (measured; open items listed).** 39 minutes on 8 cores
+   (71 before item 24). Every row but the tail rows and model_agreement met at every
+   corner it names: leakage_gain 0.01..1.67%, csa_stability 73.0..75.0 degrees,
+   loop_stability 53.97 degrees worst (A3, fast) with the BLH loop 86.7..88.0 degrees at
+   43..47 Hz, startup settled everywhere (3.7..9.2 mV of 10); those four rows left
+   signoff/pending (the sign-off failed the run for listing rows that no longer fail).
+   The tail rows: 30 of 32 samples met (undershoot at most 0.902%, residue at most
+   0.291%, OUT -5.0..+6.7 mV from VBL); sample 2 at tt, -40 C stopped with a NaN in its
+   EN-low point's supply-ramp transient, and sample 9 at tt, -40 C had no Newton point:
+   from its 10 ms wake-up (OUT -35 mV at the end) Newton failed and its fallback landed
+   with VBL down. A trial retry that woke that sample for 30 ms (OUT -6.3 mV at the end)
+   failed in the same way, so the retry was not kept; a settled guess is not enough there,
+   and the cause (which node Newton loses) is open with newton_nan.
+
+26. **Crossings on the new BLH (measured; one miss open).** docs/notes/crossings.md has the
+   runs (commit b47de6a). Everything held but start-up at ff, 3.6 V, 85 C with wcs
+   passives, 10 pA: 10.5 mV against 10 (the BLH loop is slowest there, 34..36 Hz). Not
+   mended: the remedies at hand (a faster BLH loop, a preset nearer the 10 pA point)
+   move the undershoot and the 10 nA case, and no run was left to judge them; listed.
+   The EN-low point of mismatch sample 2 stopped at every -40 C point it ran, so that
+   stop follows a mismatch draw, which narrows the search for newton_nan.
+
 ## Front end (csa, sf_buffer, reset_pz)
 
 Load PMOS in triode at first (cascode too narrow); CSA loop uncompensated
