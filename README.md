@@ -119,8 +119,8 @@ sign-off voids the run. The same list, with reasons, is `signoff/pending`.
 | model_agreement (<= 3%) | the model is not built | - | open |
 
 The crossings of the ranges (ss and ff at 3.0 V, passives against transistors) are in
-`docs/notes/crossings.md`; they ran on earlier commits and have not been repeated on the
-BLH of design-notes items 22 and 23. Design-time figures from scratch decks: BLH T_BLH
+`docs/notes/crossings.md` (commit b47de6a): every row holds there but start-up at ff, 3.6
+V, 85 C with wcs passives, 10 pA (10.5 mV against 10), listed in pending. Design-time figures from scratch decks: BLH T_BLH
 3.17..3.68 ms; stage-by-stage gain in docs/notes/gain.md.
 
 ## How the benches work
