@@ -258,7 +258,11 @@ the neighbouring blocks; they are not sign-off figures.
    bench at tt gave -2.2 mV (was about 7.5) with the gain unchanged (19.17..19.77
    mV/fC). Tried and dropped: rshunt 1e14 (the offset went to 0.2 mV at tt, but the
    BLH deck found no DC point at ff, -40 C). The added poles (1/1024 nodes at about
-   1 kHz and up) sit far above the BLH loop's crossover near 45 Hz.
+   1 kHz and up) sit far above the BLH loop's crossover near 45 Hz. A slip in the edit
+   left the bottom unit of each first-stage stack (xma108, xmb108) at w=2u l=4u in run
+   491dc7c and the crossings; the W/L is the same, so the 1/32 ratio held, and the units
+   are now at w=4u l=8u like the rest (channel bench at tt after it: 19.17..19.77 mV/fC,
+   OUT -2.15 mV from VBL, as before).
 
 23. **Start-up at tt, 10 pA: OUT parked 149 mV below VBL (fixed).** A wake-up dump
    (enable bench's deck, tt, 27 C, 10 pA, scratch) showed OUT resting at VBL - 149 mV
