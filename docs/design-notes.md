@@ -262,7 +262,7 @@ the neighbouring blocks; they are not sign-off figures.
    left the bottom unit of each first-stage stack (xma108, xmb108) at w=2u l=4u in run
    491dc7c and the crossings; the W/L is the same, so the 1/32 ratio held, and the units
    are now at w=4u l=8u like the rest (channel bench at tt after it: 19.17..19.77 mV/fC,
-   OUT -2.15 mV from VBL, as before).
+   OUT -2.13 mV from VBL, against -2.15 before).
 
 23. **Start-up at tt, 10 pA: OUT parked 149 mV below VBL (fixed).** A wake-up dump
    (enable bench's deck, tt, 27 C, 10 pA, scratch) showed OUT resting at VBL - 149 mV
