@@ -251,7 +251,7 @@ the neighbouring blocks; they are not sign-off figures.
    l=8u), the 1:1 mirror as two 8-unit stacks, PMOS cascodes on both 1/1024 stacks and
    an NMOS cascode on the 1:1 output (both stacks now at the same Vds whatever VH is),
    the boost mirrors at w=0.5u l=16u (a sixteenth of the off current), Ch as two
-   units of 5.05 pF. The same deck then gave (rshunt 1e12 as in the sign-off) -4.3..+8.4
+   units of 5.05 pF. The same deck then gave (rshunt 1e12 as in the sign-off) -4.8..+8.4
    mV over VH 0.7..1.6 V at tt, ss and ff, -40..85 C, and 3.1..3.5 mV rms (32 seeds,
    tt, -40 and 85 C), worst sample 8.9 mV. In the channel (tail bench, tt, -40 C,
    seven samples) OUT sat 0.6..-3.8 mV from VBL at Newton's point, and the channel
@@ -271,10 +271,13 @@ the neighbouring blocks; they are not sign-off figures.
    floor), and the down-boost started only at about the same 150 mV, so it never
    engaged and VH moved with gm1's saturated current alone (I/1024 into 10 pF). Fix: the
    down-boost's bleed doubled (two psl units, 41.6 nA), so it starts with OUT about 90 mV
-   below VBL and gives at most about 31 nA. The same dump after it: VH at its target by
-   0.5 ms (overshooting it by about 33 mV), OUT -56 mV at 5 ms, then the BLH's own
-   loop (about 6 ms at that size) to -5.5 mV at 20 ms; the enable bench at tt gave a
-   settling error of 4.2 mV at 10 pA (limit 10 mV).
+   below VBL; its mirror first gave 3/4 of the excess (at most about 31 nA). The same
+   dump with it: VH at its target by 0.5 ms (overshooting it by about 33 mV), OUT -56 mV
+   at 5 ms, then the BLH's own loop (about 6 ms at that size) to -5.5 mV at 20 ms; the
+   enable bench gave settling errors of 4.2 / 4.1 mV at tt and 9.4 / 7.2 mV at slow (10
+   pA / 10 nA). With the mirror at 3/8 (eight diode units, at most 15.6 nA as before)
+   the enable bench gave the same (tt 4.2 / 4.1, slow 9.2 mV at 10 pA): the BLH's own
+   loop, not the boost, sets the time, so the smaller boost stays.
 
 24. **Whole run too long: 30 ms wake-ups (changed).** Each bench's first guess came from
    30 ms of wake-up, two to four minutes a run, about 90 runs (71 minutes on 8 cores
