@@ -71,7 +71,7 @@ xmb104 mb1_3 db mb1_4 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 4/8
 xmb105 mb1_4 db mb1_5 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 5/8
 xmb106 mb1_5 db mb1_6 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 6/8
 xmb107 mb1_6 db mb1_7 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 7/8
-xmb108 mb1_7 db VSS VSS sg13_hv_nmos w=4u l=8u ng=1 ; 8/8
+xmb108 mb1_7 db VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/8, UN: same W/L as MN (design notes, item 22)
 xmpb21 pb2 pb2 VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ; MP diode unit 1/4 at I_b/32
 xmpb22 pb2 pb2 VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ; MP diode unit 2/4 at I_b/32
 xmpb23 pb2 pb2 VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ; MP diode unit 3/4 at I_b/32
@@ -93,7 +93,7 @@ xma104 ma1_3 da ma1_4 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 4/8
 xma105 ma1_4 da ma1_5 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 5/8
 xma106 ma1_5 da ma1_6 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 6/8
 xma107 ma1_6 da ma1_7 VSS sg13_hv_nmos w=4u l=8u ng=1 ; 7/8
-xma108 ma1_7 da VSS VSS sg13_hv_nmos w=4u l=8u ng=1 ; 8/8
+xma108 ma1_7 da VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 8/8, UN: same W/L as MN (design notes, item 22)
 xmpa21 pa2 pa2 VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ; MP diode unit 1/4 at I_a/32
 xmpa22 pa2 pa2 VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ; MP diode unit 2/4 at I_a/32
 xmpa23 pa2 pa2 VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ; MP diode unit 3/4 at I_a/32

@@ -259,10 +259,15 @@ the neighbouring blocks; they are not sign-off figures.
    mV/fC). Tried and dropped: rshunt 1e14 (the offset went to 0.2 mV at tt, but the
    BLH deck found no DC point at ff, -40 C). The added poles (1/1024 nodes at about
    1 kHz and up) sit far above the BLH loop's crossover near 45 Hz. A slip in the edit
-   left the bottom unit of each first-stage stack (xma108, xmb108) at w=2u l=4u in run
-   491dc7c and the crossings; the W/L is the same, so the 1/32 ratio held, and the units
-   are now at w=4u l=8u like the rest (channel bench at tt after it: 19.17..19.77 mV/fC,
-   OUT -2.13 mV from VBL, against -2.15 before).
+   left the bottom unit of each first-stage stack (xma108, xmb108) at w=2u l=4u; the
+   W/L is the same, so the 1/32 ratio holds. Drawing them at w=4u l=8u like the rest
+   (commit e19019b; channel bench at tt unchanged, 19.17..19.77 mV/fC, OUT -2.13 mV from
+   VBL) made the EN-low point's supply-ramp transient stop with 'timestep too small' at
+   slow, 85 C in the pulse and noise benches of the CI run on commit 1fa9158, which had
+   run through in run 491dc7c, and moved tail sample 11 at 85 C to no value. The units
+   went back to w=2u l=4u: the sign-off's figures are those of run 491dc7c. That a
+   change of two units' area moves the stop is one more sign that the NaN stops
+   (newton_nan) are numerical, not the circuit's.
 
 23. **Start-up at tt, 10 pA: OUT parked 149 mV below VBL (fixed).** A wake-up dump
    (enable bench's deck, tt, 27 C, 10 pA, scratch) showed OUT resting at VBL - 149 mV
