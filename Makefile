@@ -4,12 +4,13 @@ CONFIG := signoff/dulfe.toml
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim enc test pytest signoff deps crossings wake-nodes layout lvs model help
+.PHONY: sim enc test pytest signoff deps crossings wake-nodes cpu-share layout lvs model help
 
 help:
 	@echo "make sim CORNER=tt|slow|fast   channel at 0.5, 5 and 50 fC: peak, peaking time, baseline, gain"
 	@echo "make enc CORNER=tt|slow|fast   ENC in electrons rms (an estimate from .noise) at -40, 27 and 85 C, with shares"
 	@echo "make test                      pytest, then signoff run on every configuration in signoff/"
+	@echo "make cpu-share                 CPU seconds of the last sign-off's runs, and their start's share"
 
 # The channel bench through the sign-off tool's single-bench runner, at one corner.
 sim: deps
@@ -25,7 +26,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy pytest
 	@for tool in signoff ngspice; do command -v $$tool >/dev/null || { echo "ERROR: $$tool is not on PATH"; exit 1; }; done
 
-# Regenerates benches/wake_nodes.inc (the channel's net names for the first guess) after a netlist change.
+# Regenerates benches/wake_nodes.inc and benches/core_nodes.inc (net names for the runs' states) after a netlist change.
 wake-nodes:
 	$(PYTHON) tools/wake_nodes.py
 
@@ -36,6 +37,10 @@ signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
+
+# CPU seconds of the last sign-off's runs and the share of their start (EN-low point, wake-up, first guess).
+cpu-share:
+	$(PYTHON) tools/cpu_share.py $(wildcard build/signoff/*/spec)
 
 layout lvs:
 	@echo "$@: the drawn shaper core (layout/shaper_core.tcl) is not built yet; see signoff/pending"; exit 1

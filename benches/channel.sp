@@ -1,15 +1,19 @@
 * dulfe channel: 0.5, 5 and 50 fC in one run, 5 pF / 100 pA detector (make sim)
 * Prints, per charge: peak (mV above baseline), tpeak (us from the charge's arrival),
 * baseline (V) and gain_mv_fc. Fails unless CSAOUT and OUT both rise (DR1, DR2).
-* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
+* Start: the end of the run's own wake-up (benches/wake.inc with from_wake), checked; the
+* figures print as failed without it.
 .param ileak=100p
 .include detector.sp
 xdut in out en iref vdd vss dulfe
+.control
+set from_wake
+.endc
 .include wake.inc
 * each charge: 20 ns flat with 5 ns edges, area I*25 ns, out of IN
-iq1 in 0 pulse(0 {0.5f/25n} 5u 5n 5n 20n 1)
-iq2 in 0 pulse(0 {5f/25n} 85u 5n 5n 20n 1)
-iq3 in 0 pulse(0 {50f/25n} 165u 5n 5n 20n 1)
+iq1 in 0 pulse(0 {0.5f/25n} {5u+tq} 5n 5n 20n 1)
+iq2 in 0 pulse(0 {5f/25n} {85u+tq} 5n 5n 20n 1)
+iq3 in 0 pulse(0 {50f/25n} {165u+tq} 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
 * no operating point: no pulse, so the gain is printed as 0 mV/fC, below every
@@ -71,5 +75,7 @@ foreach k 1 2 3
     echo "gain_mv_fc = failed"
   end
 end
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

@@ -65,5 +65,7 @@ let k180 = -floor((ph_lo + 180) / 180)
 let phase_margin_deg = 180 + ph_c + 180 * k180
 let crossover_mhz = fc_hz / 1e6
 print dc_gain_db ph0 crossover_mhz phase_margin_deg
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

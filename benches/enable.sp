@@ -4,7 +4,8 @@
 * per leakage. The wake-up is benches/wake.inc's (EN-low point, 1 ns edge, then
 * 30 ms, of which the first 20 are judged; the rest gives Newton a closer guess), and the
 * EN-high operating point is Newton's point from its end (checked: OUT at VBL, V1 in
-* range). Standby current and IN are read at the wake-up's first point (EN low).
+* range). Standby current and IN are read at the wake-up's first point (EN low). The
+* wake-up's second part starts 1 ms after its first, so the window is 18.01..19.01 ms there.
 .param ileak=10p
 .include detector.sp
 xdut in out en iref vdd vss dulfe
@@ -24,9 +25,10 @@ foreach leak 10p 10n
     let standby_ua = i(vdd)[0] * -1e6
     let in_low = v(in)[0]
     print standby_ua in_low
+    setplot $wake_slow_plot
     let out_op = $out_op_s
-    meas tran vhi max v(out) from=19.01m to=20.01m
-    meas tran vlo min v(out) from=19.01m to=20.01m
+    meas tran vhi max v(out) from=18.01m to=19.01m
+    meas tran vlo min v(out) from=18.01m to=19.01m
     let dev = abs(vhi - out_op)
     if abs(vlo - out_op) > dev
       let dev = abs(vlo - out_op)
@@ -43,5 +45,7 @@ foreach leak 10p 10n
   let settled = $settled_s
   print settled
 end
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

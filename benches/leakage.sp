@@ -1,13 +1,15 @@
 * dulfe leakage: gain at 5 and 50 fC with 10 pA and with 10 nA of detector leakage.
 * Prints gain_change_pct = |gain(10 nA) / gain(10 pA) - 1| * 100 once per charge.
-* Operating point: benches/wake.inc at each leakage (its block runs inside the loop).
+* Start: the end of the run's own wake-up at each leakage (benches/wake.inc with from_wake,
+* its block inside the loop).
 .param ileak=10p
 .include detector.sp
 xdut in out en iref vdd vss dulfe
-iq1 in 0 pulse(0 {5f/25n} 5u 5n 5n 20n 1)
-iq2 in 0 pulse(0 {50f/25n} 85u 5n 5n 20n 1)
+iq1 in 0 pulse(0 {5f/25n} {5u+tq} 5n 5n 20n 1)
+iq2 in 0 pulse(0 {50f/25n} {85u+tq} 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
+set from_wake
 set rose = 1
 set oppass = 1
 foreach leak 10p 10n
@@ -61,5 +63,7 @@ else
   echo "gain_change_pct = failed"
   echo "gain_change_pct = failed"
 end
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

@@ -1,18 +1,22 @@
 * dulfe linearity: seven charges 0.5, 1, 2, 5, 10, 20, 50 fC, 60 us apart, rising order.
 * Each peak is taken above the baseline just before its charge; tools/inl.py fits the
 * best straight line through the seven (Q, peak) points (post step).
-* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
+* Start: the end of the run's own wake-up (benches/wake.inc with from_wake), checked; the
+* figures print as failed without it.
 .param ileak=100p
 .include detector.sp
 xdut in out en iref vdd vss dulfe
+.control
+set from_wake
+.endc
 .include wake.inc
-iq1 in 0 pulse(0 {0.5f/25n} 5u 5n 5n 20n 1)
-iq2 in 0 pulse(0 {1f/25n} 65u 5n 5n 20n 1)
-iq3 in 0 pulse(0 {2f/25n} 125u 5n 5n 20n 1)
-iq4 in 0 pulse(0 {5f/25n} 185u 5n 5n 20n 1)
-iq5 in 0 pulse(0 {10f/25n} 245u 5n 5n 20n 1)
-iq6 in 0 pulse(0 {20f/25n} 305u 5n 5n 20n 1)
-iq7 in 0 pulse(0 {50f/25n} 365u 5n 5n 20n 1)
+iq1 in 0 pulse(0 {0.5f/25n} {5u+tq} 5n 5n 20n 1)
+iq2 in 0 pulse(0 {1f/25n} {65u+tq} 5n 5n 20n 1)
+iq3 in 0 pulse(0 {2f/25n} {125u+tq} 5n 5n 20n 1)
+iq4 in 0 pulse(0 {5f/25n} {185u+tq} 5n 5n 20n 1)
+iq5 in 0 pulse(0 {10f/25n} {245u+tq} 5n 5n 20n 1)
+iq6 in 0 pulse(0 {20f/25n} {305u+tq} 5n 5n 20n 1)
+iq7 in 0 pulse(0 {50f/25n} {365u+tq} 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
 if $op_good = 0
@@ -50,5 +54,7 @@ while k < 7
   echo "$&q $&rise" >> peaks.txt
   let k = k + 1
 end
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

@@ -118,5 +118,7 @@ foreach leak 100p 10p 10n
     end
   end
 end
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

@@ -8,7 +8,7 @@
 .include detector.sp
 xdut in out en iref vdd vss dulfe
 .include wake.inc
-iq in 0 dc 0 ac 1 pulse(0 {1f/25n} 5u 5n 5n 20n 1)
+iq in 0 dc 0 ac 1 pulse(0 {1f/25n} {5u+tq} 5n 5n 20n 1)
 .control
 if $op_good = 0
   echo "ERROR: no operating point, no noise figure"
@@ -35,5 +35,7 @@ noise v(out) iq dec 20 1 100meg 1
 setplot previous
 set filetype=ascii
 write noise1.raw
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

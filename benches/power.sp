@@ -1,10 +1,14 @@
 * dulfe power: EN high, average supply current over a quiet 20 us transient, plus the
 * reference input's power (|V(IREF)| * 5 uA, counted on top of VDD's share, conservatively).
 * Standby (EN low) current is recorded as standby_ua; no row judges it.
-* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
+* Start: the end of the run's own wake-up (benches/wake.inc with from_wake), checked; the
+* figures print as failed without it.
 .param ileak=100p
 .include detector.sp
 xdut in out en iref vdd vss dulfe
+.control
+set from_wake
+.endc
 .include wake.inc
 .save v(out) v(iref) v(vdd) i(vdd) v(xdut.vbl)
 .control
@@ -24,5 +28,7 @@ print supply_ua power_mw
 setplot $wake_plot
 let standby_ua = i(vdd)[0] * -1e6
 print standby_ua
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

@@ -1,11 +1,15 @@
 * dulfe pulse: one 5 fC charge, 5 pF / 100 pA detector: charge gain and peaking time.
 * Fails unless CSAOUT and OUT both rise (DR1, DR2).
-* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
+* Start: the end of the run's own wake-up (benches/wake.inc with from_wake), checked; the
+* figures print as failed without it.
 .param ileak=100p qfc=5
 .include detector.sp
 xdut in out en iref vdd vss dulfe
+.control
+set from_wake
+.endc
 .include wake.inc
-iq in 0 pulse(0 {qfc*1f/25n} 5u 5n 5n 20n 1)
+iq in 0 pulse(0 {qfc*1f/25n} {5u+tq} 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
 if $op_good = 0
@@ -42,5 +46,7 @@ else
   echo "gain_mv_fc = failed"
   echo "tpeak_us = failed"
 end
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

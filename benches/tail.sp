@@ -1,12 +1,16 @@
 * dulfe tail: one 50 fC charge watched for 60 us: undershoot below the baseline and
 * the residue 30 us after the charge, both as magnitudes in % of the 1 V full scale.
 * Run under mismatch by the rows' samples (the seed is signoff's, never the deck's).
-* Operating point: benches/wake.inc (Newton's point, checked; figures print as failed without it).
+* Start: the end of the run's own wake-up (benches/wake.inc with from_wake), checked; the
+* figures print as failed without it.
 .param ileak=100p
 .include detector.sp
 xdut in out en iref vdd vss dulfe
+.control
+set from_wake
+.endc
 .include wake.inc
-iq in 0 pulse(0 {50f/25n} 5u 5n 5n 20n 1)
+iq in 0 pulse(0 {50f/25n} {5u+tq} 5n 5n 20n 1)
 .save v(out) v(xdut.csaout) v(xdut.vbl)
 .control
 if $op_good = 0
@@ -44,5 +48,7 @@ else
   echo "undershoot_pct_fs = failed"
   echo "residue_30us_pct_fs = failed"
 end
+echo "cpu: run ends"
+rusage totalcputime
 .endc
 .end

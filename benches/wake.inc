@@ -1,103 +1,127 @@
-* dulfe bench operating point: Newton's point from the run's own wake-up
+* dulfe bench start: the EN-low point, the run's own wake-up, and the bench's start
 * Included by every bench of the whole channel after detector.sp, with the channel as xdut.
-* Newton from ngspice's own start fails on the EN-high channel (tt, ss and ff, -40..85 C
-* tried; docs/design-notes.md, channel item 12), so it runs only where a bench sets
-* newton_first. The wake-up runs from the EN-low point for 10 ms (wake_stop);
-* the state at the end becomes .nodeset values (alterparam, then reset: same corner,
-* temperature, leakage and mismatch sample) and Newton's point is taken from that guess.
-* The wake-up: EN-low point from a 3 ms transient with a 1 ms supply ramp, 1 ns EN edge
-* (ran through at tt, ss and ff, -40 and 85 C). There is no retry: a stopped wake-up voids
-* the run in the sign-off anyway, and a failed check after a whole wake-up is a result.
-* Only node names are committed
-* (benches/wake_nodes.inc, generated), never a value. $op_good = 1 only with OUT within
-* 20 mV of VBL and V1 inside ICONf1's range; the benches print their figures as failed
-* otherwise. A bench that loops over leakages wraps this block in its foreach. A bench
-* may set wake_stop (the wake-up's length) before it; $wake_plot then names the wake-up,
-* whose first point is its EN-low operating point.
+* Newton from ngspice's own start fails on the EN-high channel (docs/design-notes.md,
+* channel item 12), so every run wakes the channel itself (same corner, temperature,
+* leakage and mismatch sample) and carries the state from one analysis to the next through
+* one parameter per net (benches/wake_nodes.inc, generated; names only): guess = 1 makes
+* them .nodeset values, guess = 2 .ic values.
+* The EN-low point is a DC point where gmin stepping finds it, else ngspice's transient point
+* (a 3 ms power-up with a 1 ms supply ramp).
+* The wake-up runs wake_stop (20 ms unless a bench sets it) in two parts: 1 ms with the step
+* held short for 10 us after the 1 ns EN edge and 2 us at most, then the rest from that state (.ic)
+* with a 10 us step. A bench that sets from_wake takes its own transient from the end of the
+* wake-up (.ic) and needs no Newton point; every other bench (.noise, .ac, the enable
+* bench's reference) takes Newton's point from the woken state as its first guess.
+* $op_good = 1 only with VBL up, OUT within 20 mV of VBL and V1 inside ICONf1's range, at
+* the end of the wake-up (from_wake) or at Newton's point. $wake_plot names the first part,
+* whose first point is the EN-low point, and $wake_slow_plot the second, whose time starts
+* 1 ms after the first's (wake_fast). A bench that loops over leakages wraps this block in
+* its foreach. The benches' charges wait tq (1 s) through the wake-up, 0 afterwards.
 
-.param en0=1 guess=0 ten=1n
+.param en0=1 guess=0 tq=1
 
 * ENABLE: high throughout (en0 = 1), or low until 10 us (en0 = 0, the wake-up)
-ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} {10u+ten} {vdd})
+ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} {10u+1n} {vdd})
 
-* STEP HOLD: edges every 50 ns for 10 us after EN rises keep the solver's step short
-* there (a wake-up with 2 us steps stopped at the edge at tt and ss; docs/design-notes.md)
-vstep tstep 0 pulse(0 1 {10u+ten} 1n 1n 49n 100n 100)
+* STEP HOLD: 1 ns edges every 50 ns for 10 us after EN rises keep the step short there,
+* where the bias lines and the BLH's PMOS stacks turn on; in the wake-up only. Corners
+* 50 ns apart, or no hold, lost 1 to 6 of 32 tail runs at that point (design notes)
+vstep tstep 0 pulse(0 1 {10u+1n+en0} 1n 1n 49n 100n 100)
 rstep tstep 0 1meg
 
 .control
-* no transient fallback: a failed Newton point lands far from VBL (traps.md)
-optran 1 1 1 1e-15 1e-13 0
-let op_ok = 0
-set wake_t = 10m
+echo "cpu: start begins"
+rusage totalcputime
+set wake_t = 20m
 if $?wake_stop
   set wake_t = $wake_stop
 end
-set first_pass = 1
-if $?newton_first
-  set first_pass = 0
-end
+set wake_fast = 1m
+let wake_rest = $wake_t - $wake_fast
+let op_ok = 0
+let wake_ok = 1
 set wake_collect = 0
-foreach pass 0 1
-  if op_ok = 0 & $pass >= $first_pass
+foreach stage 1 2
+  if wake_ok = 1
     set wake_collect = 0
-    set try_newton = 1
-    if $pass >= 1
-      * WAKE-UP FROM EN LOW
+    if $stage = 1
+      * EN-LOW POINT AND FAST PART
       alterparam en0 = 0
       alterparam guess = 0
+      alterparam tq = 1
       reset
-      * the EN-low point may come from a transient: it only starts the wake-up
-      optran 1 1 1 1u 3m 1m
-      tran 5u $wake_t 0 2u
+      optran 0 1 0 1u 3m 1m
+      tran 5u $wake_fast 0 2u
       set wake_plot = $curplot
-      optran 1 1 1 1e-15 1e-13 0
-      let nlast = length(time) - 1
-      let wake_end = $wake_t
-      if time[nlast] < 0.999 * wake_end
-        echo "wake-up stopped early"
-        set try_newton = 0
-      else
-        set wake_collect = 1
-      end
+      let part_end = $wake_fast
+    else
+      * SLOW PART, EN HIGH, FROM THE FAST PART'S LAST STATE
+      alterparam en0 = 1
+      alterparam guess = 2
+      reset
+      optran 1 0 0 100n 10u 0
+      tran 10u $&wake_rest 0 10u
+      set wake_slow_plot = $curplot
+      let part_end = wake_rest
+    end
+    let nlast = length(time) - 1
+    if time[nlast] < 0.999 * part_end
+      echo "wake-up stopped early"
+      let wake_ok = 0
+    else
+      set wake_collect = 1
     end
 .endc
 .include wake_nodes.inc
 .control
-    if $try_newton = 1
-      if $pass >= 1
-        let wake_out_mv = (v(out)[nlast] - v(xdut.vbl)[nlast]) * 1000
-        print wake_out_mv
-        alterparam guess = 1
-      else
-        alterparam guess = 0
-      end
-      * NEWTON'S POINT, EN HIGH
-      alterparam en0 = 1
-      reset
-      op
-      let op_out_mv = (v(out) - v(xdut.vbl)) * 1000
-      let op_v1_mv = (v(xdut.xshaper.v1) - v(xdut.xshaper.xcore.vr1)) * 1000
-      echo "operating point from pass $pass:"
-      print op_out_mv op_v1_mv
-      let op_ok = 1
-      if v(xdut.vbl) < 0.5
-        echo "operating point check failed: VBL is not up (no DC solution)"
-        let op_ok = 0
-      end
-      if abs(op_out_mv) > 20
-        echo "operating point check failed: OUT $&op_out_mv mV from VBL"
-        let op_ok = 0
-      end
-      if op_v1_mv > 15 | op_v1_mv < -100
-        echo "operating point check failed: V1 $&op_v1_mv mV from VR1, outside ICONf1's range"
-        let op_ok = 0
-      end
-    end
+  end
+end
+set wake_collect = 0
+if wake_ok = 1
+  let wake_out_mv = (v(out)[nlast] - v(xdut.vbl)[nlast]) * 1000
+  let wake_v1_mv = (v(xdut.xshaper.v1)[nlast] - v(xdut.xshaper.xcore.vr1)[nlast]) * 1000
+  print wake_out_mv wake_v1_mv
+  let check_out_mv = wake_out_mv
+  let check_v1_mv = wake_v1_mv
+  let check_vbl = v(xdut.vbl)[nlast]
+  alterparam en0 = 1
+  alterparam tq = 0
+  if $?from_wake
+    * START FROM THE END OF THE WAKE-UP
+    alterparam guess = 2
+    reset
+    optran 1 0 0 100n 10u 0
+  else
+    * NEWTON'S POINT, EN HIGH, FROM THE WOKEN STATE
+    alterparam guess = 1
+    reset
+    optran 1 1 1 1e-15 1e-13 0
+    op
+    let op_out_mv = (v(out) - v(xdut.vbl)) * 1000
+    let op_v1_mv = (v(xdut.xshaper.v1) - v(xdut.xshaper.xcore.vr1)) * 1000
+    print op_out_mv op_v1_mv
+    let check_out_mv = op_out_mv
+    let check_v1_mv = op_v1_mv
+    let check_vbl = v(xdut.vbl)
+  end
+  let op_ok = 1
+  if check_vbl < 0.5
+    echo "operating point check failed: VBL is not up"
+    let op_ok = 0
+  end
+  if abs(check_out_mv) > 20
+    echo "operating point check failed: OUT $&check_out_mv mV from VBL"
+    let op_ok = 0
+  end
+  if check_v1_mv > 15 | check_v1_mv < -100
+    echo "operating point check failed: V1 $&check_v1_mv mV from VR1, outside ICONf1's range"
+    let op_ok = 0
   end
 end
 set op_good = 0
 if op_ok = 1
   set op_good = 1
 end
+echo "cpu: start ends"
+rusage totalcputime
 .endc

@@ -69,3 +69,17 @@ def test_probe_lines_are_dropped_and_a_missing_subcircuit_fails():
         raise AssertionError("a missing subcircuit passed")
     except ValueError as error:
         assert "no subcircuit" in str(error)
+
+
+def core_bench_missing(bench_text=None):
+    """Lines of spice/shaper.sp's subcircuit that the core bench's top level lacks."""
+    bench_text = bench_text if bench_text is not None else (ROOT / "benches/core.sp").read_text()
+    top = body(f".subckt core_top\n{bench_text}\n.ends\n", "core_top")
+    return sorted(set(body((ROOT / "spice/shaper.sp").read_text(), "shaper")) - set(top))
+
+
+def test_core_bench_wires_the_shaper_as_the_channel_does():
+    assert core_bench_missing() == []
+    text = (ROOT / "benches/core.sp").read_text()
+    assert core_bench_missing(text.replace("ccw=14u", "ccw=15u", 1)) == ["xa1 sum1 vsr v1 iba1 vdd vss shaper_amp ccw=14u"]
+    assert core_bench_missing(text.replace("xa2 sum2 vbl v2 ", "xa2 vbl sum2 v2 ", 1))

@@ -238,7 +238,7 @@ the neighbouring blocks; they are not sign-off figures.
 
 22. **The BLH's offset: OUT up to 32 mV above VBL (fixed).** Cause, from a scratch deck of
    the BLH alone (VH held by a source, OUT swept, the zero of the hold node's current
-   read as the offset; /work/scratch is not committed): (a) a systematic part that grew
+   read as the offset; the deck is not committed): (a) a systematic part that grew
    with VH, about 7 mV at tt at VH = 0.8 V and up to 27 mV at ff, 85 C, VH = 1.6 V. The
    integrator's current is I/1024 = 0.1 nA and its transconductance to VH only about 0.7
    nS, so every picoampere at VH is 1.5 mV at OUT. Most of it was the simulator's rshunt
@@ -322,6 +322,92 @@ the neighbouring blocks; they are not sign-off figures.
    move the undershoot and the 10 nA case, and no run was left to judge them; listed.
    The EN-low point of mismatch sample 2 stopped at every -40 C point it ran, so that
    stop follows a mismatch draw, which narrows the search for newton_nan.
+
+### Why CI refused the drawn core (six submissions, none landed)
+
+The drawn shaper core and the bench changes made with it were submitted six times, and
+each clean-clone CI run exited 2. What failed, as far as the runs' logs show, and what
+now prevents it:
+
+27. **The benches' charges fired inside the wake-up.** A charge source's delay counts from
+   the start of every transient, so the wake-up took each bench's charges too, the first
+   with EN still low (CI run of commit 322a8f7). The linearity bench at slow, 85 C then
+   woke 23.2 mV below VBL and failed its start check. Every charge now waits tq, 1 s
+   through the wake-up and 0 in the bench's own transient (benches/wake.inc).
+
+28. **.noise under KLU.** ngspice 45 has no .noise on its KLU solver ('not (yet)
+   supported'), so the noise bench printed nothing once the runs solved with KLU (CI run
+   of commit f7faf19). The benches keep Sparse 1.3; KLU is not used.
+
+29. **The EN-low power-up stopped in a few runs in a hundred.** The 3 ms supply-ramp
+   transient that gave every bench its EN-low point stopped with 'timestep too small' in
+   runs picked by chance (tail sample 11 at -40 C and the leakage bench at fast, -40 C in
+   the CI run of commit 95170fa; csa_loop at slow and loops and enable at tt in the CI
+   run of commit 5580287; tail samples 4 and 11 on KLU in the CI run of commit 4851d06).
+   The bench sank IREF with an ideal 5 uA source, which has no compliance while the
+   supplies ramp (DR26), and the ramp was the EN-low point at every corner. Now IREF is
+   sunk by a cascode NMOS mirror and the EN-low point is a DC point wherever gmin stepping
+   finds it, which leaves the ramp to slow, -40 C (item 33). No ramp stopped in the runs
+   of item 33.
+
+30. **Newton's point failed on the extracted core.** In the whole run on commit fb95045
+   Newton's point, taken from the end of the wake-up, failed or landed on a second solution
+   with ICONf1 cut off in part of the noise, loop and enable runs. The transient rows now
+   take their charge in the woken channel and need no Newton point (item 33). The
+   small-signal benches still do; on the extracted core that stays open for the drawn
+   core's landing.
+
+31. **Gain at fast over the window on the extracted core.** The last of the six runs measured
+   function at fast, 0.5 fC at 23.33 mV/fC against 23 (the schematic gives 22.6; the gain
+   falls with charge, pending's gain_small_charge). Not met on the drawn core yet; the
+   schematic rows are those of this tree.
+
+### Lock, bench start and run time
+
+32. **Main failed its own lock check (fixed).** The locked limits gained
+   shaper_core.limits.toml, which the project did not hold, so every run of main failed
+   its lock check whatever else it did. The copy is now in signoff/, with its
+   configuration signoff/shaper_core.toml (layout = "" until the core is drawn) and the
+   bench of item 34.
+
+33. **The bench start (changed).** From `signoff sim` of single benches and of the tail
+   bench at tt (16 samples at -40 and 85 C) on scratch copies of this tree:
+   - IREF is sunk by a cascode NMOS mirror (benches/detector.sp), the reference
+     generator's output stage, instead of an ideal 5 uA source.
+   - The EN-low point is taken by gmin stepping, then by the supply ramp where that fails
+     (slow, -40 C). Newton alone and source stepping are no longer tried. At slow, -40 C
+     they failed after about a minute a run. At fast, -40 C the ramp alone stopped at its
+     first time point, where gmin stepping finds the point.
+   - The wake-up runs 20 ms, in two parts: 1 ms with 2 us steps at most, then 19 ms from
+     that state (.ic values) with 10 us steps. After 10 ms the pulse bench at fast, -40 C
+     was 21.5 mV below VBL, outside the 20 mV start check; after 20 ms it was 3.8 mV below.
+   - The transient rows (channel, pulse, linearity, leakage, power, tail) take their
+     charges in the woken channel, from .ic of the wake-up's last point, with no Newton
+     point (DR18). Their start check is made on that last point.
+   - The step hold (1 ns edges every 50 ns for 10 us after EN rises) stays. With corners
+     50 ns apart instead, 6 of 32 tail runs stopped 0.58..0.64 us after the edge. A dump of
+     one showed the inner nets of the BLH's PMOS stacks on IBBLH (mta, mtb, mpn) jumping
+     1.2 V at about 18 V/us as IBBLH fell. IBBLH now has 2.5 pF of decoupling to VDD
+     (spice/blh.sp), as IREF has, so it falls over about 3 us, not 0.4. With that, the
+     gentle hold still lost 1 of 32 runs (1.43 us after the edge, the same nets), and no
+     hold lost 2 of 17. With the 1 ns hold and the decoupling all 32 tail runs gave
+     values (808 s for the 32 runs, four side by side).
+   - Tried and not kept: EN edges of 1 and 10 us with no hold (both stopped within the
+     edge at slow, -40 C), 1 fF on every net (the same stop), and a 15.6 nA always-on
+     trickle on IBBLH with no hold (one stop 20 us after the edge).
+
+34. **The core bench has no Newton point of its own (changed).** The core alone
+   (benches/core.sp: the three amplifiers, a bench NMOS mirror for IBA1..IBA3 and IBICON,
+   VBL through 380 Mohm and 7.5 pF, 11 nA into SUM1 for the BLH and the pole-zero mirror)
+   found no DC point at -40 C at tt, slow or fast. Newton, gmin and source stepping all
+   failed, and the transient fallback landed 300..390 mV from VBL. At 85 C dynamic gmin
+   stepping found the point at every corner. The bench now takes that point at 90 C and
+   carries it down in a DC sweep of the temperature in 5 C steps. The sweep's last step
+   becomes the .nodeset of every net (benches/core_nodes.inc, generated by
+   tools/wake_nodes.py from the deck), and Newton then converges at the run's own
+   temperature. core_peaking_time on the schematic: tt 5.78 / 5.94, slow 6.98 / 7.17, fast
+   4.69 / 4.83 us at -40 / 85 C, OUT -5.4..+0.2 mV from VBL. All six runs took 29 s on
+   three cores. A first guess from a 2 ms transient gave the same figures at -40 C.
 
 ## Front end (csa, sf_buffer, reset_pz)
 

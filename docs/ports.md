@@ -22,7 +22,7 @@ Every leaf block is one `.subckt` in one file under spice/. The parents
 | IBSF | 1 uA | sf_buffer |
 | IBA1, IBA2, IBA3 | 1 uA each | shaper_amp instances A1, A2, A3 |
 | IBICON | 1 uA | shaper_core |
-| IBBLH | 1 uA | blh |
+| IBBLH | 1 uA | blh (decoupled to VDD by 2.5 pF inside blh) |
 
 ## Voltages from bias.sp
 

@@ -55,6 +55,12 @@ SUM1 held at 0.65 V by an ideal source), not the real shaper.
    wake-up comparator hands over to the linear loop, after fixes 2 and 3.
    Partial fix: 150 fF at the comparator node z and at dx and dy. tt then
    passes. ss at 0.2 nA still stops at 2.44 ms: open.
+6. In the channel's wake-up, runs stopped with "timestep too small" 0.5..1.5 us
+   after EN rose, where IBBLH fell within about 0.4 us and the inner nets of the
+   PMOS stacks on it (mpn, mta, mtb) jumped about 1.2 V. Fix: 2.5 pF from IBBLH
+   to VDD (two cap_cmim units), so the line falls over about 3 us. It also holds
+   the stacks' gates against VDD steps. Tail bench runs: docs/design-notes.md,
+   channel item 33.
 
 ## Open / doubtful
 
