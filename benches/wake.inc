@@ -1,22 +1,7 @@
 * dulfe bench start: the EN-low point, the run's own wake-up, and the bench's start
-* Included by every bench of the whole channel after detector.sp, with the channel as xdut.
-* Newton from ngspice's own start fails on the EN-high channel (docs/design-notes.md,
-* channel item 12), so every run wakes the channel itself (same corner, temperature,
-* leakage and mismatch sample) and carries the state from one analysis to the next through
-* one parameter per net (benches/wake_nodes.inc, generated; names only): guess = 1 makes
-* them .nodeset values, guess = 2 .ic values.
-* The EN-low point is a DC point where gmin stepping finds it, else ngspice's transient point
-* (a 3 ms power-up with a 1 ms supply ramp).
-* The wake-up runs wake_stop (20 ms unless a bench sets it) in two parts: 1 ms with the step
-* held short for 10 us after the 1 ns EN edge and 2 us at most, then the rest from that state (.ic)
-* with a 10 us step. A bench that sets from_wake takes its own transient from the end of the
-* wake-up (.ic) and needs no Newton point; every other bench (.noise, .ac, the enable
-* bench's reference) takes Newton's point from the woken state as its first guess.
-* $op_good = 1 only with VBL up, OUT within 20 mV of VBL and V1 inside ICONf1's range, at
-* the end of the wake-up (from_wake) or at Newton's point. $wake_plot names the first part,
-* whose first point is the EN-low point, and $wake_slow_plot the second, whose time starts
-* 1 ms after the first's (wake_fast). A bench that loops over leakages wraps this block in
-* its foreach. The benches' charges wait tq (1 s) through the wake-up, 0 afterwards.
+* Included by every bench of the whole channel after detector.sp, with the channel as xdut;
+* README, "How the benches work", has the sequence. $op_good = 1 only with VBL up, OUT
+* within 20 mV of VBL and V1 inside ICONf1's range at the bench's start.
 
 .param en0=1 guess=0 tq=1
 

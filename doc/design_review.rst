@@ -186,7 +186,7 @@ Operating point, lock and run time (DR17..DR19, DR24, DR26, DR27)
 -----------------------------------------------------------------
 
 The findings of the review of the corners landing and of the trials on the tail rows that
-this landing answers, with the lock and the core's own configuration. "CI RUNREF" is the
+this landing answers, with the lock and the core's own configuration. "CI b1f49a0" is the
 clean-clone `.ci/run` named in the README's results table; docs/design-notes.md, channel
 items 27 to 35, has the detail.
 
@@ -207,53 +207,53 @@ items 27 to 35, has the detail.
      - serious
      - the equal copy in signoff/, signoff/shaper_core.toml (kind analog, layout = "") with the bench core
      - the lock check of both configurations in every CI run
-     - STATUS_LK1
+     - CI b1f49a0: lock passed in both configurations (signoff lock passes too): met
    * - CB1
      - the core alone has no DC point at -40 C
      - benches/core.sp at tt, slow and fast, -40 C: Newton, gmin and source stepping fail; the transient fallback lands 300..390 mV from VBL
      - moderate
      - the point found by gmin stepping at 90 C and carried down by a DC sweep of the temperature; Newton at the run's temperature from the sweep's last step on every net (benches/core_nodes.inc)
      - core_peaking_time/schematic at every corner at -40 and 85 C
-     - STATUS_CB1
+     - CI b1f49a0: core_peaking_time/schematic 4.69..7.17 us at every corner at -40 and 85 C, Newton's point at every run's temperature: met on the schematic; the drawn core is the next step (pending)
    * - DR17
      - the power-down state has no DC point that Newton finds at slow and cold
      - EN low, ss, 3.0 V, -40 C: Newton, gmin and source stepping fail, and every bench started from a supply-ramp transient that stopped in a few runs in a hundred
      - serious
      - the EN-low point by gmin stepping wherever it converges (tt, fast; the ramp stays at slow, -40 C); IREF sunk by a cascode NMOS mirror in the bench (DR26); power-down itself unchanged
      - every bench's wake-up; tail rows with 32 samples
-     - STATUS_DR17
+     - open in part: CI b1f49a0 has every run's start and no stopped power-up; slow, -40 C still takes the transient point, which the sign-off notes on each bench (newton_nan)
    * - DR18
      - Newton fails from a settled wake-up in one mismatch sample
      - tail sample 9, tt, -40 C: Newton lands with VBL down and OUT 241 mV low
      - serious
      - the transient rows take their charges in the woken channel, from .ic of the wake-up's end, and need no Newton point; .noise and .ac keep Newton's point
      - undershoot and baseline_30us with 32 of 32 samples
-     - STATUS_DR18
+     - CI b1f49a0: 32 of 32 tail samples measured; baseline_30us met (at most 0.297%), undershoot measured on all and open (DR27): met
    * - DR19
      - the operating point costs most of the sign-off
      - 36 minutes on 8 cores on commit 5315ca7 (aim 30), the operating point about 85 s of a 130..160 s channel run
      - moderate
      - no failed Newton or source stepping at the EN-low point, the wake-up's last 19 ms with 10 us steps, no Newton point for the transient rows; the step hold stays (design notes, item 33); no corner, temperature or sample dropped
      - the whole run's time in the README, from the CI log
-     - STATUS_DR19
+     - CI b1f49a0: 21.2 minutes for the whole job, both configurations included (aim 30); start 87% of the CPU seconds: met
    * - DR24
      - the first step's pending rows would fail the run
      - with layout = "", drc, lvs, pex and lef are N/A, and a pending row on any of them fails
      - moderate
      - signoff/pending gains shaper_core:spec:core_peaking_time only, keeps shaper_core_layout and fault_layout, and has no row on drc, lvs, pex or lef
      - .ci/run with the core's configuration on the schematic core
-     - STATUS_DR24
+     - CI b1f49a0: SIGNOFF OPEN for shaper_core with that row alone; drc, lvs, pex and lef N/A: met
    * - DR26
      - the EN-low supply ramp stops at the reference input
      - tail sample 2 at -40 C: the ramp stops at IREF, which the bench sank with an ideal 5 uA source
      - serious
      - IREF sunk by a cascode NMOS mirror (benches/detector.sp); the EN-low point a DC point where gmin stepping finds it; IBBLH decoupled by 2.5 pF, so the BLH's stacks turn on gently at the wake-up (spice/blh.sp)
      - tail rows, 16 samples at both temperatures, every sample measured
-     - STATUS_DR26
+     - CI b1f49a0: every tail sample at both temperatures gave a value: met
    * - DR27
      - the undershoot row has no margin under mismatch
      - new draws (the bench's mirror and the IBBLH decoupling add devices) give samples over 1% of 1 V
      - serious
      - none here: the shaper's matched units are sized for mismatch next, before the core is drawn
      - tail rows at both temperatures
-     - STATUS_DR27
+     - open: CI b1f49a0 gives 0.008..1.320% over 32 samples, 5 over 1% (samples 4 and 11 at both temperatures, sample 2 at 85 C)

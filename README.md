@@ -97,35 +97,48 @@ the last sign-off and the share of its runs' start); `make layout`, `make lvs` a
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). "Run 491dc7c" is the
-whole `signoff run signoff/dulfe.toml` on commit 491dc7c on 2026-12-24 (39 minutes on
-8 cores, against the 30 aimed at; 71 minutes before the 10 ms wake-up). Its verdict was
-SIGNOFF FAIL for one reason only: four rows met at every corner (leakage_gain,
-csa_stability, loop_stability, startup) were still listed in `signoff/pending`; they left
-it after the run. Lock and the planted fault passed. "Void": ngspice stopped with a NaN in a Newton step, and the
-sign-off voids the run. The same list, with reasons, is `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). "CI b1f49a0" is `.ci/run`
+on a clean clone of commit b1f49a0 on 2026-12-25, with an empty HOME and a read-only copy
+of shared/ beside it: green, 21.2 minutes on 8 cores for the whole job (pytest, then
+`signoff run` of signoff/dulfe.toml, 1178 s for its spec and 69 s for the planted fault,
+and of signoff/shaper_core.toml, 19 s), against the 30 aimed at. Its verdicts were SIGNOFF
+OPEN for both configurations: lock passed, the planted fault was caught (function_tt),
+and every row that failed is in `signoff/pending`.
+
+The runs' start (EN-low point, wake-up and first guess) took 7023 of the 8114 CPU seconds
+of the spec's 78 runs (87%; tail 90%, channel 80%, enable 99%), from the marks that every
+bench prints (`make cpu-share`, tools/cpu_share.py, on that run's logs). On commit 5315ca7
+the whole run took 36 minutes, and the start about 85 s of a 130..160 s channel run (the
+design review's timing); design-notes items 33 and 35 say what moved.
 
 | row (limit) | result | run | status |
 |---|---|---|---|
-| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.77, 19.54, 19.17 mV/fC | run 491dc7c | met |
-| function: same, every corner | slow (-40 C) 17.60, 17.49, 17.28; fast (85 C) 22.64, 22.18, 21.57 mV/fC | run 491dc7c | met |
-| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 19.33 / 19.76; slow 17.49 / 17.82; fast 21.61 / 22.18 | run 491dc7c | met |
-| peaking_time (4.5..7.5 us) | tt 5.80 / 5.98; slow 7.00 / 7.21; fast 4.72 / 4.87 | run 491dc7c | met |
-| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.094..0.193% (worst fast, 85 C); stretch 0.3% met | run 491dc7c | met on the schematic; the extracted core is not drawn |
-| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 194 / 209 / 223, slow 212 / 227 / 240, fast 179 / 195 / 210 e-; stretch 200 e- missed | run 491dc7c | met on the schematic; the extracted core is not drawn |
-| undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: 30 of 32 samples at most 0.902%, OUT -5.0..+6.7 mV from VBL; sample 2 (-40 C) void in its EN-low point, sample 9 (-40 C) no Newton point (from a 30 ms wake-up neither, single run) | run 491dc7c | open |
-| baseline_30us, 16 samples (<= 1%) | the same 30 samples at most 0.291%; the same 2 give no value | run 491dc7c | open |
-| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC at -40 / 85 C: tt 0.53 / 0.07, 0.68 / 0.13; slow 0.45 / 0.13, 0.56 / 0.24; fast 0.65 / 1.67, 0.73 / 0.01% | run 491dc7c | met |
-| power, tt (<= 1.0 mW) | 0.697 mW; standby 23.6 uA at the EN-low point | run 491dc7c | met |
-| csa_stability (>= 45 degrees) | tt 74.3 at 4.77 MHz, slow 73.0 at 5.56 MHz, fast 75.0 at 4.02 MHz | run 491dc7c | met |
-| loop_stability (>= 45 degrees), 10 pA, 100 pA, 10 nA | A1 58.3..60.4, A2 89.2..104.0, A3 54.0..66.0 degrees (2.6..4.0 MHz), BLH 86.7..88.0 degrees (43..47 Hz) at tt, slow, fast | run 491dc7c | met |
-| startup, 20 ms from EN low (settled within 10 mV) | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 9.2 / 7.2 mV, fast 3.8 / 3.7 mV | run 491dc7c | met |
+| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.80, 19.55, 19.17 mV/fC | CI b1f49a0 | met |
+| function: same, every corner | slow (-40 C) 17.61, 17.49, 17.28; fast (85 C) 22.49, 22.19, 21.57 mV/fC | CI b1f49a0 | met |
+| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 19.32 / 19.78; slow 17.49 / 17.85; fast 21.60 / 22.17 | CI b1f49a0 | met |
+| peaking_time (4.5..7.5 us) | tt 5.80 / 5.98; slow 7.01 / 7.21; fast 4.72 / 4.87 | CI b1f49a0 | met |
+| core_peaking_time, shaper core alone (4.5..7.5 us; judged extracted) | tt 5.78 / 5.94; slow 6.98 / 7.17; fast 4.69 / 4.83 | CI b1f49a0 | met on the schematic; the core is not drawn |
+| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.094..0.197% (worst fast, 85 C); stretch 0.3% met | CI b1f49a0 | met on the schematic; the extracted core is not drawn |
+| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 198 / 214 / 227, slow 218 / 233 / 245, fast 181 / 197 / 212 e-; stretch 200 e- missed | CI b1f49a0 | met on the schematic; the extracted core is not drawn |
+| undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: all 32 samples measured, 0.008..1.320%, 5 over 1% (samples 4 and 11 at both temperatures, sample 2 at 85 C) | CI b1f49a0 | open |
+| baseline_30us, 16 samples (<= 1%) | all 32 samples, 0.059..0.297% | CI b1f49a0 | met |
+| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC at -40 / 85 C: tt 0.55 / 0.07, 0.65 / 0.13; slow 0.45 / 0.13, 0.54 / 0.23; fast 0.68 / 1.67, 0.73 / 0.01% | CI b1f49a0 | met |
+| power, tt (<= 1.0 mW) | 0.696 mW; standby 23.6 uA at the EN-low point | CI b1f49a0 | met |
+| csa_stability (>= 45 degrees) | tt 74.3 at 4.77 MHz, slow 73.0 at 5.56 MHz, fast 75.0 at 4.02 MHz | CI b1f49a0 | met |
+| loop_stability (>= 45 degrees), 10 pA, 100 pA, 10 nA | A1 58.3..60.4, A2 89.2..104.0, A3 54.0..66.0, BLH 86.7..88.0 degrees at tt, slow, fast | CI b1f49a0 | met |
+| startup, 20 ms from EN low (settled within 10 mV) | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 0.2 / 0.5 mV, fast 3.8 / 3.7 mV | CI b1f49a0 | met |
 | model_agreement (<= 3%) | the model is not built | - | open |
 
+The ENC figures now include the noise of the bench's reference mirror at IREF (about 50 e-
+in quadrature at slow, -40 C), which the ideal source before it left out. The undershoot's
+samples are not those of earlier runs: the bench's mirror and the IBBLH decoupling add
+devices, so the mismatch draws moved (DR27).
+
 The crossings of the ranges (ss and ff at 3.0 V, passives against transistors) are in
-`docs/notes/crossings.md` (commit b47de6a): every row holds there but start-up at ff, 3.6
-V, 85 C with wcs passives, 10 pA (10.5 mV against 10), listed in pending. Design-time figures from scratch decks: BLH T_BLH
-3.17..3.68 ms; stage-by-stage gain in docs/notes/gain.md.
+`docs/notes/crossings.md` (commit b47de6a, before this bench start): every row held there
+but start-up at ff, 3.6 V, 85 C with wcs passives, 10 pA (10.5 mV against 10), listed in
+pending. Design-time figures from scratch decks: BLH T_BLH 3.17..3.68 ms; stage-by-stage
+gain in docs/notes/gain.md.
 
 ## How the benches work
 

@@ -388,10 +388,12 @@ now prevents it:
      50 ns apart instead, 6 of 32 tail runs stopped 0.58..0.64 us after the edge. A dump of
      one showed the inner nets of the BLH's PMOS stacks on IBBLH (mta, mtb, mpn) jumping
      1.2 V at about 18 V/us as IBBLH fell. IBBLH now has 2.5 pF of decoupling to VDD
-     (spice/blh.sp), as IREF has, so it falls over about 3 us, not 0.4. With that, the
-     gentle hold still lost 1 of 32 runs (1.43 us after the edge, the same nets), and no
-     hold lost 2 of 17. With the 1 ns hold and the decoupling all 32 tail runs gave
-     values (808 s for the 32 runs, four side by side).
+     (spice/blh.sp), as IREF has, so it falls over about 3 us (1 uA into about 2.9 pF)
+     instead of 0.4. With that, the gentle hold still lost 1 of 32 runs (1.43 us after
+     the edge, the same nets), no hold lost 2 of 17, and the 1 ns hold for 3 us instead
+     of 10 lost 1 of 15 (40.5 us after the run's start). With the 1 ns hold for 10 us and
+     the decoupling all 32 tail runs gave values (808 s for the 32 runs, four side by
+     side), and so did the clean-clone CI run of commit b1f49a0.
    - Tried and not kept: EN edges of 1 and 10 us with no hold (both stopped within the
      edge at slow, -40 C), 1 fF on every net (the same stop), and a 15.6 nA always-on
      trickle on IBBLH with no hold (one stop 20 us after the edge).
@@ -408,6 +410,24 @@ now prevents it:
    temperature. core_peaking_time on the schematic: tt 5.78 / 5.94, slow 6.98 / 7.17, fast
    4.69 / 4.83 us at -40 / 85 C, OUT -5.4..+0.2 mV from VBL. All six runs took 29 s on
    three cores. A first guess from a 2 ms transient gave the same figures at -40 C.
+
+35. **The whole run in 21 minutes (measured).** `.ci/run` on a clean clone of commit b1f49a0
+   took 1272 s: the spec of signoff/dulfe.toml 1178 s on 8 cores, its planted fault 69 s,
+   signoff/shaper_core.toml 19 s. The spec's 78 runs used 8114 CPU seconds, 87% of them
+   in their start (tools/cpu_share.py). A tail run averaged 82 CPU s, 74 of them start.
+   A timed tail run at tt, -40 C split its start as follows:
+   - the EN-low point by gmin stepping, 15..18 s;
+   - the first 20 us of the wake-up (10 us with EN low, the edge and the 10 us step hold),
+     about 40 s;
+   - the rest of the first millisecond, about 20 s;
+   - the 19 ms second part, 16 s;
+   - the bench's own 65 us transient, 7 s.
+   Against the 36 minutes of commit 5315ca7: no failing Newton and source stepping at the
+   EN-low point (about a minute a run at slow, -40 C), the wake-up's second part at 10 us
+   steps, and no Newton point for the transient rows. The step hold is now the largest
+   single part, and the gentler holds tried lost runs (item 33). The loops and enable runs
+   end last (three wake-ups, and two of 30 ms), because the runs start in the locked rows'
+   order.
 
 ## Front end (csa, sf_buffer, reset_pz)
 
