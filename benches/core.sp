@@ -53,7 +53,7 @@ cload out vss 2p
 
 .control
 * FIRST GUESS
-* Newton and gmin stepping find the core's point at 85 C but not at -40 C, so the point
+* gmin stepping finds the core's point at 85 C, and nothing finds it at -40 C, so the point
 * is carried down from 90 C in a DC sweep of the temperature, and its last step becomes
 * the .nodeset of every net (benches/core_nodes.inc). No transient fallback: a point
 * that needs it lands far from VBL and fails the checks below.
