@@ -347,8 +347,8 @@ now prevents it:
    The bench sank IREF with an ideal 5 uA source, which has no compliance while the
    supplies ramp (DR26), and the ramp was the EN-low point at every corner. Now IREF is
    sunk by a cascode NMOS mirror and the EN-low point is a DC point wherever gmin stepping
-   finds it, which leaves the ramp to slow, -40 C (item 33). No ramp stopped in the runs
-   of item 33.
+   finds it, which leaves the ramp to slow, -40 C (item 33). With gmin stepping first, no
+   EN-low point failed in the runs of item 33 or in the clean-clone CI run of b1f49a0.
 
 30. **Newton's point failed on the extracted core.** In the whole run on commit fb95045
    Newton's point, taken from the end of the wake-up, failed or landed on a second solution
@@ -387,15 +387,15 @@ now prevents it:
    - The step hold (1 ns edges every 50 ns for 10 us after EN rises) stays. With corners
      50 ns apart instead, 6 of 32 tail runs stopped 0.58..0.64 us after the edge. A dump of
      one showed the inner nets of the BLH's PMOS stacks on IBBLH (mta, mtb, mpn) jumping
-     1.2 V at about 18 V/us as IBBLH fell. IBBLH now has 2.5 pF of decoupling to VDD
+     by about 1 V at about 18 V/us as IBBLH fell. IBBLH now has 2.5 pF of decoupling to VDD
      (spice/blh.sp), as IREF has, so it falls over about 3 us (1 uA into about 2.9 pF)
      instead of 0.4. With that, the gentle hold still lost 1 of 32 runs (1.43 us after
      the edge, the same nets), no hold lost 2 of 17, and the 1 ns hold for 3 us instead
      of 10 lost 1 of 15 (40.5 us after the run's start). With the 1 ns hold for 10 us and
      the decoupling all 32 tail runs gave values (808 s for the 32 runs, four side by
      side), and so did the clean-clone CI run of commit b1f49a0.
-   - Tried and not kept: EN edges of 1 and 10 us with no hold (both stopped within the
-     edge at slow, -40 C), 1 fF on every net (the same stop), and a 15.6 nA always-on
+   - Tried and not kept: EN edges of 1 and 10 us with no hold (they stopped 1.07 and 2.88 us
+     after the edge began, at slow, -40 C), 1 fF on every net (the same stop), and a 15.6 nA always-on
      trickle on IBBLH with no hold (one stop 20 us after the edge).
 
 34. **The core bench has no Newton point of its own (changed).** The core alone
