@@ -7,7 +7,8 @@ architecture's "Revision after the first cut" and the design review of the plan.
 the case that fails, its severity, the fix or the reason for none, the test or run in this
 project that covers it, and its status now. Every figure is from the schematic (no block
 is drawn yet) and names its run; "run 491dc7c" is the whole `signoff run
-signoff/dulfe.toml` on commit 491dc7c, recorded in the README's results table.
+signoff/dulfe.toml` on commit 491dc7c (2026-12-24), and "CI b1f49a0" the clean-clone
+`.ci/run` of commit b1f49a0 that the README's results table quotes.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +62,7 @@ signoff/dulfe.toml` on commit 491dc7c, recorded in the README's results table.
      - serious
      - VGF and CSAOUT held from always-on replicas, IN clamped, IREF into a dummy diode, VH preset, OUT at VSS
      - enable bench from the EN-low point at 10 pA and 10 nA; standby current
-     - run 491dc7c: every EN-low point but one (tail sample 2, tt, -40 C, a NaN) converged; standby 23.6..28.2 uA; startup met
+     - CI b1f49a0: every EN-low point converged (gmin stepping, or the supply ramp at slow, -40 C); standby 23.6..28.3 uA; startup met
    * - DR7
      - peaking time over 7.5 us at slow, 85 C
      - 6.0 x 1.1 x 1.1 x 1.011 = 7.34 us before non-RC terms
@@ -89,7 +90,7 @@ signoff/dulfe.toml` on commit 491dc7c, recorded in the README's results table.
      - serious
      - tau ratio +-2%, BLH <= 0.37%, PZ <= 0.3%
      - undershoot and baseline_30us rows, 16 mismatch samples at -40 and 85 C
-     - run 491dc7c, tt, 16 samples at -40 and 85 C: 30 of 32 measured, undershoot at most 0.902%, residue at most 0.291%; 2 samples give no value (a NaN in the EN-low point; a Newton failure that a 30 ms wake-up did not mend): open
+     - CI b1f49a0, tt, 16 samples at -40 and 85 C: 32 of 32 measured, residue at most 0.297% (met), undershoot 0.008..1.320% with 5 samples over 1% on the new draws (open, DR27)
    * - DR11
      - PZ matching area basis wrong
      - 100 um^2 units give a 3.2% worst ratio error
@@ -117,7 +118,7 @@ signoff/dulfe.toml` on commit 491dc7c, recorded in the README's results table.
      - serious
      - benches/wake.inc: Newton from ngspice's start, else from the run's own wake-up; net names only committed
      - enc, csa_stability, loop_stability rows at slow, -40 C and 10 nA
-     - run 491dc7c: Newton's point at every corner, temperature and leakage for every bench but two tail samples (one NaN in the EN-low point, one Newton failure from the 10 and the 30 ms guess): open
+     - CI b1f49a0: Newton's point from the woken state for noise, csa_loop, loops and enable at every corner, temperature and leakage; the transient rows need none (DR18): met on the schematic
    * - DR15
      - neither BLH preset settles both leakages in 20 ms
      - 23..28 ms with the typical preset; VDD preset ends past the floor
