@@ -4,9 +4,9 @@
 
 * ---- bias from IBBLH (1 uA sunk by bias.sp) -----------------------------
 xmpb  IBBLH IBBLH VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode, 1 uA, gate of every PMOS bias here
-* IBBLH decoupling to VDD, 2.5 pF: the gate line falls over about 3 us when EN rises,
-* not 0.4 us, so the PMOS stacks below turn on gently (their inner nets have only junction
-* capacitance and stopped the wake-up with 'timestep too small' when they jumped)
+* IBBLH decoupling to VDD, 2.5 pF: the gate line falls over about 3 us when EN rises, not
+* 0.4 us. The inner nets of the PMOS stacks below jumped about 1 V as it fell and stopped
+* wake-ups with 'timestep too small' (docs/design-notes.md, channel item 33)
 xcib1 VDD IBBLH cap_cmim w=29u l=29u ; IBBLH decoupling unit 1/2 (1.26 pF)
 xcib2 VDD IBBLH cap_cmim w=29u l=29u ; IBBLH decoupling unit 2/2 (1.26 pF)
 * 125 nA into the NMOS bias diode nb

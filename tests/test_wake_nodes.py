@@ -75,3 +75,10 @@ def test_deck_without_instances_or_with_wrong_ports_fails():
             raise AssertionError("a bad deck passed")
         except ValueError as error:
             assert words in str(error)
+
+
+def test_bench_nets_follow_the_detector_fixture():
+    fixture = (pathlib.Path(__file__).resolve().parents[1] / "benches/detector.sp").read_text()
+    fixture += "xdut in out en iref vdd vss dulfe\n"
+    top = {net for net in wake_nodes.deck_nets(fixture, [SMALL]) if "." not in net}
+    assert top - {"vdd", "vss", "en_drv", "en"} == set(wake_nodes.TOP_NETS)

@@ -1,4 +1,4 @@
-"""Writes benches/wake_nodes.inc: every net of the channel, for the benches' first guess.
+"""Writes benches/wake_nodes.inc and benches/core_nodes.inc: every net of the benches' circuits.
 
 Each bench run wakes the channel from its own EN-low point (benches/wake.inc) and carries
 the woken state into its next analysis, as .nodeset values (Newton's first guess) or as .ic
@@ -27,7 +27,7 @@ OUT = ROOT / "benches" / "wake_nodes.inc"
 CORE_DECK = ROOT / "benches" / "core.sp"
 CORE_SOURCES = ["spice/shaper_core.sp", "spice/shaper_amp.sp"]
 CORE_OUT = ROOT / "benches" / "core_nodes.inc"
-# the bench's own nets: detector node, output, and the reference mirror (benches/detector.sp)
+# the bench's own nets in benches/detector.sp but the supplies and EN (tests/test_wake_nodes.py checks the list)
 TOP_NETS = ["in", "out", "iref", "refc", "refm", "refo"]
 GLOBAL = {"0", "gnd"}
 
