@@ -4,13 +4,14 @@ CONFIG := signoff/dulfe.toml
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim enc test pytest signoff deps crossings wake-nodes cpu-share layout lvs model help
+.PHONY: sim enc test pytest signoff deps crossings wake-nodes cpu-share mirror-mc layout lvs model help
 
 help:
 	@echo "make sim CORNER=tt|slow|fast   channel at 0.5, 5 and 50 fC: peak, peaking time, baseline, gain"
 	@echo "make enc CORNER=tt|slow|fast   ENC in electrons rms (an estimate from .noise) at -40, 27 and 85 C, with shares"
 	@echo "make test                      pytest, then signoff run on every configuration in signoff/"
 	@echo "make cpu-share                 CPU seconds of the last sign-off's runs, and their start's share"
+	@echo "make mirror-mc                 ratio error of each matched unit mirror of the shaper core (64 samples)"
 
 # The channel bench through the sign-off tool's single-bench runner, at one corner.
 sim: deps
@@ -41,6 +42,10 @@ test: pytest signoff
 # CPU seconds of the last sign-off's runs and the share of their start (EN-low point, wake-up, first guess).
 cpu-share:
 	$(PYTHON) tools/cpu_share.py $(wildcard build/signoff/*/spec)
+
+# The ratio error under mismatch of every matched mirror of spice/shaper_core.sp (tools/mirror_mc.py).
+mirror-mc: deps
+	$(PYTHON) tools/mirror_mc.py --table
 
 layout lvs:
 	@echo "$@: the drawn shaper core (layout/shaper_core.tcl) is not built yet; see signoff/pending"; exit 1

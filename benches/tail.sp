@@ -1,5 +1,6 @@
 * dulfe tail: one 50 fC charge watched for 60 us: undershoot below the baseline and
-* the residue 30 us after the charge, both as magnitudes in % of the 1 V full scale.
+* the residue 30 us after the charge, both as magnitudes in % of the 1 V full scale,
+* and the 50 fC gain, whose spread over the samples is the matched ratios'.
 * Run under mismatch by the rows' samples (the seed is signoff's, never the deck's).
 * Start: the end of the run's own wake-up (benches/wake.inc with from_wake), checked; the
 * figures print as failed without it.
@@ -16,6 +17,7 @@ iq in 0 pulse(0 {50f/25n} {5u+tq} 5n 5n 20n 1)
 if $op_good = 0
   echo "undershoot_pct_fs = failed"
   echo "residue_30us_pct_fs = failed"
+  echo "gain_mv_fc = failed"
   quit
 end
 tran 10n 65u 0 100n
@@ -41,12 +43,14 @@ end
 let undershoot_pct_fs = under * 100
 let residue_30us_pct_fs = abs(v30 - base) * 100
 let peak_v = pk - base
+let gain_mv_fc = peak_v * 1000 / 50
 print peak_v
 if rose = 1
-  print undershoot_pct_fs residue_30us_pct_fs
+  print undershoot_pct_fs residue_30us_pct_fs gain_mv_fc
 else
   echo "undershoot_pct_fs = failed"
   echo "residue_30us_pct_fs = failed"
+  echo "gain_mv_fc = failed"
 end
 echo "cpu: run ends"
 rusage totalcputime

@@ -170,7 +170,7 @@ The state goes from one analysis to the next through one parameter per net,
 committed), set by alterparam and read back after a reset as .nodeset values or as
 .ic values. The charges wait 1 s through the wake-up (parameter tq), so none lands
 in it. The start is accepted only with VBL up, OUT within 20 mV of VBL and V1 inside
-ICONf1's range, at the wake-up's end (wake_out_mv, wake_v1_mv) or at Newton's point
+ICONf1's range (at most 30 mV above VR1, half of it), at the wake-up's end (wake_out_mv, wake_v1_mv) or at Newton's point
 (op_out_mv, op_v1_mv); otherwise the bench prints its figures as failed. The enable
 bench wakes the channel for 30 ms and judges OUT over 19..20 ms after the edge against
 Newton's point at the end; it and the power bench read the standby current at the
@@ -183,7 +183,8 @@ instantiated in the deck with its three amplifiers wired as in spice/shaper.sp (
 checks that too), its bias lines sunk by a bench NMOS mirror and VBL from a 0.9 V source
 through 380 Mohm and 7.5 pF. The charge of 5 fC at IN (94.45 fC at SUM1) arrives as a
 current pulse beside Cz (2.87 pF to ground), the impedance that drives SUM1 in the
-channel, and 11 nA into SUM1 stand in for the BLH and the pole-zero mirror. gmin stepping
+channel, and 31 nA into SUM1 stand in for the BLH and the pole-zero mirror (ICONf1's idle
+and 1 nA). gmin stepping
 finds the core's point at 85 C but nothing does at -40 C, so the bench finds it at 90 C, carries it down
 in a DC sweep of the temperature and takes Newton's point at the run's temperature from
 the sweep's last step (`benches/core_nodes.inc`). It checks that V1 fell and V2 and OUT
@@ -197,4 +198,6 @@ straight line through the seven peaks, largest deviation in % of 1 V),
 `tools/rawfile.py` (ngspice ASCII raw files), `tools/show.py` (the tables of
 `make sim` and `make enc`), `tools/wake_nodes.py` (the benches' net names, for the
 channel and for the core bench's deck) and `tools/cpu_share.py` (the runs' CPU seconds
-and the start's share, from the marks that every bench prints).
+and the start's share, from the marks that every bench prints), and `tools/mirror_mc.py`
+(the ratio error of a unit mirror under mismatch over the signal's current range, the
+figure beside each matched unit in spice/shaper_core.sp; `--table` gives them all).
