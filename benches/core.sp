@@ -1,5 +1,5 @@
 * shaper_core alone: A1..A3 and transistor bias around it, 5 fC-equivalent charge into SUM1, peaking time
-.param qsum1=94.45f isum1=31n guess=0
+.param qsum1=94.45f isum1=11n guess=0
 .include ../spice/shaper_amp.sp
 
 * SUPPLIES
@@ -44,8 +44,8 @@ cz sum1 vss 2.87p
 * 5 fC at IN is 94.45 fC at SUM1 (Cz/Cf = 18.89): 20 ns flat, 5 ns edges
 iq vss sum1 pulse(0 {qsum1/25n} 5u 5n 5n 20n 1)
 * The BLH's pedestal and the Mz leakage share stand in as one DC source. It
-* equals ICONf1's sink at V1 = VR1, where the BLH holds the channel: 31 nA
-* (I0a/10 = 30 nA and 1 nA more, as 11 nA was for the first cut's 10 nA).
+* equals ICONf1's sink at V1 = VR1, where the BLH holds the channel: 11 nA
+* (10 nA, I0a/10, left V1 2 mV above VR1 at every corner at 85 C).
 iidle vss sum1 {isum1}
 
 * OUTPUT LOAD
@@ -90,8 +90,7 @@ if abs(out_offset_mv) > 50
   echo "operating point check failed: OUT $&out_offset_mv mV from VBL"
   let op_ok = 0
 end
-* ICONf1 cuts off I0a*R = 62 mV above VR1; the check stops at half of that
-if v1_offset_mv > 30 | v1_offset_mv < -100
+if v1_offset_mv > 15 | v1_offset_mv < -100
   echo "operating point check failed: V1 $&v1_offset_mv mV from VR1, outside ICONf1's range"
   let op_ok = 0
 end

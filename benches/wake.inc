@@ -98,8 +98,7 @@ if wake_ok = 1
     echo "operating point check failed: OUT $&check_out_mv mV from VBL"
     let op_ok = 0
   end
-  * ICONf1 cuts off I0a*R = 62 mV above VR1; the check stops at half of that
-  if check_v1_mv > 30 | check_v1_mv < -100
+  if check_v1_mv > 15 | check_v1_mv < -100
     echo "operating point check failed: V1 $&check_v1_mv mV from VR1, outside ICONf1's range"
     let op_ok = 0
   end

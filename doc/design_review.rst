@@ -255,16 +255,17 @@ items 27 to 35, has the detail.
      - the undershoot row has no margin under mismatch
      - new draws (the bench's mirror and the IBBLH decoupling add devices) give samples over 1% of 1 V
      - serious
-     - see the next table: ICONf1's units grown and its idle raised, tau1 9.5% long to centre the undershoot
+     - see DR27 in the next table
      - tail rows at both temperatures, on the lock's draws and on seed 2
-     - CI b1f49a0 gave 0.008..1.320% over 32 samples, 5 over 1%; now see DR27 below
+     - open: CI b1f49a0 gave 0.008..1.320% over 32 samples, 5 over 1%; see DR27 below
 
 Matched ratios under mismatch (DR27..DR33)
 ------------------------------------------
 
 The trials on the tail rows (DR27, DR28) and the review of the plan's matching budget
-(DR29..DR33). "Run RUNID" is the whole `signoff run` of both configurations on a scratch copy of
-commit RUNID; "seed 2" the tail bench alone on the same tree with `signoff sim ... --seed 2`.
+(DR29..DR33). "Run 95fd3bd" is the whole `signoff run` of signoff/dulfe.toml on a scratch
+copy of commit 95fd3bd, the fifth sizing attempt, which was not kept; "tail run" the tail
+bench alone on this tree, on the lock's draws and with `--seed 2` (the README's "tail run").
 docs/design-notes.md, items 36 to 39, has the detail.
 
 .. list-table::
@@ -282,49 +283,48 @@ docs/design-notes.md, items 36 to 39, has the detail.
      - the undershoot row has no margin under mismatch
      - tail bench, tt, 16 samples: 0.008..1.320% of 1 V at -40 and 85 C, 5 of 32 over 1% (CI b1f49a0)
      - serious
-     - its main carrier found (ICONf1's output unit, tau1 against tau2 and tau3: 2.6 mV of 3.0 mV a sigma at 85 C); ICONf1's units 2u/12u at 30 nA a unit; the nominal undershoot centred by tau1 (ICONf1's R 9.5% long)
+     - its main carrier found: ICONf1's output unit, tau1 against tau2 and tau3, 2.6 mV of the core's 3.0 mV a sigma at 85 C. Tried: ICONf1 at 2u/12u and 30 nA a unit with tau1 centred (ICONf1's R 9.5% long), in the fifth attempt
      - undershoot row, 16 samples at both temperatures, in every CI run; seed 2 in the design notes
-     - UNDERSHOOT_STATUS
+     - open: run 95fd3bd gave 0.010..0.459% (none over 0.75%), but that design failed two other rows and was not kept; this tree (first-cut units): 0.008..1.320%, 5 of 32 over 1%, on the lock's draws; 0.007..1.157%, 3 over 1%, on seed 2
    * - DR28
      - the shaper's matched ratios spread the gain by 3 to 6% sigma
      - tail bench, tt, 16 samples, 50 fC: 3.4..5.5% sigma over the draws tried, the CSA's step within +-0.16%
      - serious
-     - the units of the ratios that carry it grown, with the idles that keep their lag (DR30, design notes items 37 and 38)
-     - gain_spread, the project's row on tail.gain_mv_fc (sigma/mean, 16 samples, both temperatures), in every CI run; seed 2
-     - SPREAD_STATUS
+     - five sizings tried (design notes items 37 and 38); none kept yet
+     - gain_spread, the project's row on tail.gain_mv_fc (sigma/mean, 16 samples, both temperatures, stretch), in every CI run; seed 2
+     - open: 4.36% at -40 C and 3.52% at 85 C on the lock's draws, 2.58 and 2.13% on seed 2 (tail run, first-cut units); run 95fd3bd reached 1.57% at -40 C and 1.25% at 85 C
    * - DR29
      - the budget's error rule is the idle's, not the signal's
      - sigma(Vt)/(n UT) gives 7.4% for a 2u/4u unit; the signal's ratio spreads far less
      - serious
-     - tools/mirror_mc.py (tests: tests/test_mirror_mc.py): a unit mirror's ratio error over the signal's range, 64 samples; its figure stands beside each matched unit in spice/shaper_core.sp (`make mirror-mc`)
-     - tests/test_mirror_mc.py in every CI run; the sizes' figures against the tail bench's spread
-     - met: 2.8% (ICONf1's first-cut 10:1), 2.0% (the first cut's 10:3), 0.94% (ICONf1's 2u/12u), 0.48% (the 2u/16u 10:3)
+     - tools/mirror_mc.py (tests: tests/test_mirror_mc.py): a unit mirror's ratio error over the signal's range, 64 samples; its figure stands beside each ratio's output unit in spice/shaper_core.sp (`make mirror-mc`)
+     - tests/test_mirror_mc.py in every CI run
+     - met: 2.8% (ICONf1's 10:1), 2.0% (the 10:3 of ICONin2 and ICONin3), 1.1..1.3% (the icon_src copies), 0.9..1.1% (the PMOS 10:1); tried sizes 0.94% (2u/12u 10:1) and 0.48% (2u/16u 10:3)
    * - DR30
      - the first suspects were the wrong devices
      - growing only the one-unit outputs leaves most of the spread
      - serious
-     - confirmed on the core bench with a gate offset on one group at a time (design notes item 36): ICONin2 2.0%, ICONf1 1.8%, ICONin3 1.5% of a 3.25% sigma at 85 C, 89% of the variance; corrected: the ten-unit arrays carry 9% (10:1) and 23% (10:3) of a ratio's variance, not half, and the PMOS ratios 0.3..0.5%, not 0.8%. The plan's fix (every NMOS unit of those ratios 2u/16u at the same idles) raised the gain 11..25% at the corners through the FVF's lag; kept instead: ICONin2 and ICONin3 at 2u/16u and 100 nA a unit, ICONf1 at 2u/12u and 30 nA, ICONf2, ICONk and ICONf3 at 2u/4u with their idles raised to balance
+     - confirmed on the core bench with a gate offset on one group at a time (design notes item 36): ICONin2 2.0%, ICONf1 1.8%, ICONin3 1.5% of a 3.25% sigma at 85 C, 89% of the variance. Corrected: a ten-unit array carries 9% (10:1) and 23% (10:3) of its ratio's variance, not half; the PMOS ratios 0.3..0.5%, not 0.8%. The fix proposed (those units 2u/16u at the same idles) raised the gain 11..25% at the corners through the FVF's lag
      - function and gain rows at every corner; peaking_time; gain_spread
-     - FVF_STATUS
+     - open: the carriers are confirmed; the units are not resized (DR28)
    * - DR31
      - the undershoot target sat below the plan's own budget, and its main carrier was missing
      - tau1 against tau2 and tau3 through ICONf1's output unit
      - serious
-     - ICONf1's ratio at 0.94% instead of 2.8%; its nominal undershoot centred (ICONf1's R); target 0.75% on two draws
-     - undershoot on the lock's draws and seed 2; again on the extracted core (pending: enc_extracted, nonlinearity_extracted and the core not drawn)
-     - UNDERSHOOT_STATUS2
+     - as DR27
+     - undershoot on the lock's draws and seed 2; again on the extracted core
+     - open, as DR27
    * - DR32
      - a printed figure that no row names leaves no record
      - signoff writes values and tables for [[spec]] rows only
      - moderate
      - tail.gain_mv_fc printed by the tail bench; the project's row gain_spread in signoff/dulfe.toml (samples 16, sigma/mean, max 0.015, both temperatures, stretch until met)
      - the row in every CI run
-     - met: the row's figure is in every run's table
+     - met: the row's figure stands in every run's table
    * - DR33
      - 16 samples judge a sigma loosely
      - a true 1.3% reads 1.5% or less with p = 0.83
      - moderate
-     - judged on the lock's draws and on seed 2 (32 samples a temperature in all)
+     - judged on the lock's draws and on seed 2
      - seed 2's record in the design notes and the README
-     - SEED_STATUS
-
+     - met: both draws recorded (tail run); they differ by 1.4..1.8 points of sigma, as 16 samples may

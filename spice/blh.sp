@@ -27,10 +27,6 @@ xmnl04 mnl_3 nb mnl_4 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 4/6
 xmnl05 mnl_4 nb mnl_5 VSS sg13_hv_nmos w=2u l=4u ng=1 ; 5/6
 xmnl06 mnl_5 nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 6/6
 xmpsl psl psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP diode at 20.8 nA, gate psl
-* psl filter, 10 pF to VDD: a pole near 10 kHz at psl keeps the diode's and its
-* NMOS stack's noise off the two pedestal units (the largest BLH share at slow, 85 C)
-xcps1 VDD psl cap_cmim w=58u l=58u ; psl filter 1/2 (5.05 pF)
-xcps2 VDD psl cap_cmim w=58u l=58u ; psl filter 2/2 (5.05 pF)
 * 125 nA into the PMOS bias diode ps (follower biases): the followers' voltage noise
 * n*UT*sqrt(2q/I) across R2 is the BLH's main noise at SUM1, so they run at 125 nA
 xmns  ps nb VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; UN copy of nb: 125 nA
@@ -208,10 +204,8 @@ xm2y6 Y g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; Y shunt unit 6/8: carries I_fy 
 xm2y7 Y g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; Y shunt unit 7/8: carries I_fy + I_R
 xm2y8 Y g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; Y shunt unit 8/8: carries I_fy + I_R
 xm3   SUM1 g2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; output unit: sinks (I_fy + I_R)/8 from SUM1
-* pedestal sourced into SUM1 (budget in the header): two units, 41.6 nA, since ICONf1
-* idles at 30 nA (spice/shaper_core.sp); the BLH still sinks about 11 nA at 10 pA
-xmpd1 SUM1 psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP 1:1 of psl: pedestal 1/2 (20.8 nA)
-xmpd2 SUM1 psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP 1:1 of psl: pedestal 2/2 (20.8 nA)
+* pedestal sourced into SUM1 (budget in the header)
+xmpd  SUM1 psl VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ; UP 1:1 of psl: 20.8 nA pedestal
 
 * ---- power-down (ENB high) --------------------------------------------------
 xmclp OUT ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; holds OUT at VSS

@@ -30,16 +30,17 @@ OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
 # The shaper core's ratios: name, kind, W, L, input units, output units, I1, I2 per unit.
 # I1 is the mirrored side's idle a unit, I2 adds the signal's 255 nA a unit.
 TABLE = [
-    ("ICONf1 M2a : output", "n", "2u", "12u", 10, 1, "30n", "285n"),
-    ("first cut, ICONf1", "n", "2u", "4u", 10, 1, "10n", "265n"),
-    ("first cut, ICONin2 and ICONin3", "n", "2u", "4u", 10, 3, "25n", "280n"),
-    ("ICONin2, ICONin3 M2 : outputs", "n", "2u", "16u", 10, 3, "100n", "355n"),
-    ("ICONk M2b : icon_src copies", "n", "2u", "4u", 10, 10, "100n", "355n"),
-    ("ICONf2 M2b : icon_src copies", "n", "2u", "4u", 10, 10, "200n", "455n"),
-    ("ICONf3 M2b : icon_src copies", "n", "2u", "4u", 10, 10, "300n", "555n"),
-    ("ICONk icon_src PMOS 10:1", "p", "2u", "4u", 10, 1, "100n", "355n"),
-    ("ICONf2 icon_src PMOS 10:1", "p", "2u", "4u", 10, 1, "200n", "455n"),
-    ("ICONf3 icon_src PMOS 10:1", "p", "2u", "4u", 10, 1, "300n", "555n"),
+    ("ICONf1 M2a : output", "n", "2u", "4u", 10, 1, "10n", "265n"),
+    ("ICONin2, ICONin3 M2 : outputs", "n", "2u", "4u", 10, 3, "25n", "280n"),
+    ("ICONk M2b : icon_src copies", "n", "2u", "4u", 10, 10, "25n", "280n"),
+    ("ICONf2 M2b : icon_src copies", "n", "2u", "4u", 10, 10, "50n", "305n"),
+    ("ICONf3 M2b : icon_src copies", "n", "2u", "4u", 10, 10, "75n", "330n"),
+    ("ICONk icon_src PMOS 10:1", "p", "2u", "4u", 10, 1, "25n", "280n"),
+    ("ICONf2 icon_src PMOS 10:1", "p", "2u", "4u", 10, 1, "50n", "305n"),
+    ("ICONf3 icon_src PMOS 10:1", "p", "2u", "4u", 10, 1, "75n", "330n"),
+    # sizes tried (docs/design-notes.md, items 37 and 38)
+    ("tried: ICONf1 2u/12u at 30 nA", "n", "2u", "12u", 10, 1, "30n", "285n"),
+    ("tried: ICONin2, ICONin3 2u/16u at 100 nA", "n", "2u", "16u", 10, 3, "100n", "355n"),
 ]
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

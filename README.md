@@ -121,6 +121,8 @@ design review's timing); design-notes items 33 and 35 say what moved.
 | nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.094..0.197% (worst fast, 85 C); stretch 0.3% met | CI b1f49a0 | met on the schematic; the extracted core is not drawn |
 | enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 198 / 214 / 227, slow 218 / 233 / 245, fast 181 / 197 / 212 e-; stretch 200 e- missed | CI b1f49a0 | met on the schematic; the extracted core is not drawn |
 | undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: all 32 samples measured, 0.008..1.320%, 5 over 1% (samples 4 and 11 at both temperatures, sample 2 at 85 C) | CI b1f49a0 | open |
+| undershoot, second draw (seed 2) | 0.007..1.157%, 3 over 1% | tail run | open |
+| gain_spread, the project's stretch row: sigma/mean of the 50 fC gain, 16 samples (<= 1.5%) | lock's draws 4.36% at -40 C, 3.52% at 85 C; seed 2 2.58 / 2.13% | tail run | open (stretch) |
 | baseline_30us, 16 samples (<= 1%) | all 32 samples, 0.059..0.297% | CI b1f49a0 | met |
 | leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC at -40 / 85 C: tt 0.55 / 0.07, 0.65 / 0.13; slow 0.45 / 0.13, 0.54 / 0.23; fast 0.68 / 1.67, 0.73 / 0.01% | CI b1f49a0 | met |
 | power, tt (<= 1.0 mW) | 0.696 mW; standby 23.6 uA at the EN-low point | CI b1f49a0 | met |
@@ -128,6 +130,13 @@ design review's timing); design-notes items 33 and 35 say what moved.
 | loop_stability (>= 45 degrees), 10 pA, 100 pA, 10 nA | A1 58.3..60.4, A2 89.2..104.0, A3 54.0..66.0, BLH 86.7..88.0 degrees at tt, slow, fast | CI b1f49a0 | met |
 | startup, 20 ms from EN low (settled within 10 mV) | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 0.2 / 0.5 mV, fast 3.8 / 3.7 mV | CI b1f49a0 | met |
 | model_agreement (<= 3%) | the model is not built | - | open |
+
+"Tail run" is the tail bench alone (`signoff sim signoff/dulfe.toml tail`, then again with
+`--seed 2`) on a scratch copy of this tree on 2026-12-25; on the lock's draws it gives the
+undershoot and baseline figures of CI b1f49a0 to the digit, as the netlists are the same.
+The shaper's matched ratios are still the first cut's: five sizings were tried and none
+kept (docs/design-notes.md, items 36 to 39; the best reached 1.57 / 1.25% gain spread and
+0.46% undershoot but failed leakage_gain and lost Newton's point in four small-signal runs).
 
 The ENC figures now include the noise of the bench's reference mirror at IREF (about 50 e-
 in quadrature at slow, -40 C), which the ideal source before it left out. The undershoot's
@@ -170,7 +179,7 @@ The state goes from one analysis to the next through one parameter per net,
 committed), set by alterparam and read back after a reset as .nodeset values or as
 .ic values. The charges wait 1 s through the wake-up (parameter tq), so none lands
 in it. The start is accepted only with VBL up, OUT within 20 mV of VBL and V1 inside
-ICONf1's range (at most 30 mV above VR1, half of it), at the wake-up's end (wake_out_mv, wake_v1_mv) or at Newton's point
+ICONf1's range, at the wake-up's end (wake_out_mv, wake_v1_mv) or at Newton's point
 (op_out_mv, op_v1_mv); otherwise the bench prints its figures as failed. The enable
 bench wakes the channel for 30 ms and judges OUT over 19..20 ms after the edge against
 Newton's point at the end; it and the power bench read the standby current at the
@@ -183,8 +192,7 @@ instantiated in the deck with its three amplifiers wired as in spice/shaper.sp (
 checks that too), its bias lines sunk by a bench NMOS mirror and VBL from a 0.9 V source
 through 380 Mohm and 7.5 pF. The charge of 5 fC at IN (94.45 fC at SUM1) arrives as a
 current pulse beside Cz (2.87 pF to ground), the impedance that drives SUM1 in the
-channel, and 31 nA into SUM1 stand in for the BLH and the pole-zero mirror (ICONf1's idle
-and 1 nA). gmin stepping
+channel, and 11 nA into SUM1 stand in for the BLH and the pole-zero mirror. gmin stepping
 finds the core's point at 85 C but nothing does at -40 C, so the bench finds it at 90 C, carries it down
 in a DC sweep of the temperature and takes Newton's point at the run's temperature from
 the sweep's last step (`benches/core_nodes.inc`). It checks that V1 fell and V2 and OUT

@@ -429,6 +429,120 @@ now prevents it:
    end last (three wake-ups, and two of 30 ms), because the runs start in the locked rows'
    order.
 
+### Matched ratios under mismatch
+
+36. **What carries the gain's and the undershoot's spread (measured).** Scratch decks of the
+   core bench on commit f12d5d8, tt at 85 and -40 C, with 944.5 fC into SUM1 (the 50 fC
+   equivalent): a gate offset of +-5 mV, a source in series with the gates, on one group of
+   devices at a time. A group's share of the gain's sigma is its sensitivity times one
+   unit's sigma(Vt) (the kit's 7 mV um for NMOS, 4.5 mV um for PMOS: 2.47 and 1.59 mV for
+   a 2u/4u unit) over the square root of its units.
+
+   | group (units) | gain, %/mV, 85 / -40 C | share of the gain's sigma, 85 C | undershoot, mV/mV, 85 C |
+   |---|---|---|---|
+   | ICONf1 output (1) / M2a (10) | 0.70 / 0.89 | 1.73 / 0.55% | 1.05 |
+   | ICONin2 outputs (3) / M2a (10) | 1.22 / 1.52 | 1.75 / 0.96% | 0.09 |
+   | ICONin3 outputs (3) / M2b (10) | 0.90 / 1.10 | 1.28 / 0.70% | 0.19 |
+   | ICONf2 M2b, NMOS copies (10 each) | 0.51 / 0.62 | 0.40% each | 0.59 |
+   | ICONf2 PMOS diodes (10) / output (1) | 0.32 / 0.42 | 0.16 / 0.51% | 0.40 |
+   | ICONk M2b, NMOS copies (10 each) | 0.26 / 0.33 | 0.20% each | 0.23 |
+   | ICONk PMOS diodes (10) / output (1) | 0.17 / 0.24 | 0.09 / 0.28% | 0.18 |
+   | ICONf3 M2b, NMOS copies (10 each) | 0.41 / 0.50 | 0.32% each | 0.43 |
+   | ICONf3 PMOS diodes (10) / output (1) | 0.25 / 0.33 | 0.13 / 0.40% | 0.27 |
+
+   An offset on an array moves the gain as much as the opposite offset on its outputs. The
+   sum is 3.25% sigma at 85 C from Vt alone, about 4.0% at -40 C, against the 3.4..5.5%
+   of the tail bench. The NMOS ratios of ICONin2 (2.0%), ICONf1 (1.8%) and ICONin3 (1.5%)
+   carry 89% of the variance, as the review of the plan found (design review DR30). The
+   PMOS ratios of ICONf2 (0.53%), ICONf3 (0.42%) and ICONk (0.29%) carry less than its
+   0.8%. One correction: a ten-unit array carries 1/(1 + 10/N) of its ratio's variance (N
+   output units), 9% of ICONf1's and 23% of ICONin2's and ICONin3's, not half; the output
+   units carry the rest. The undershoot's main carrier is ICONf1's output unit: 2.6 mV
+   (0.26% of 1 V) of the core's 3.0 mV sigma at 85 C (tau1 against tau2 and tau3), then
+   ICONf1's array (0.8 mV) and the outputs of ICONf2 and ICONf3 (0.4..0.6 mV each). The
+   kit's beta term (0.5% um) adds under 0.2% a unit and was left out. tools/mirror_mc.py
+   gives the ratios' own sigma over the signal's range (64 samples, tt, 27 C): 2.8% for
+   ICONf1's 10:1 at 10..265 nA a unit, 2.0% for the 10:3 of ICONin2 and ICONin3 at
+   25..280 nA (the review's 3.1 and 2.2%).
+
+37. **Larger units alone: the FVF's lag (four attempts, not kept).** Each ICON copies its
+   M2 current to the output units with a pole at gm2/C_D, C_D being the gates of the
+   array and its outputs; the mirrored sides idled at 10..75 nA a unit. Scratch copies of
+   commit f12d5d8:
+
+   | attempt | bench | result |
+   |---|---|---|
+   | 1: every NMOS ratio unit 2u/16u (the plan's) | core, every corner, -40 / 85 C | OUT at 5 fC +14 / +19% at tt, +11 / +15% slow, +17 / +25% fast; peaking 7.49 us at slow, 85 C |
+   | 2: ICONf1, ICONin2, ICONin3 at 2u/16u | pulse, every corner | 18.24..24.09 mV/fC (fast, 85 C over 23), peaking 5.15..7.82 us (slow, 85 C over 7.5) |
+   | 3: ICONf1 alone at 2u/16u | pulse | 18.05..23.77 mV/fC |
+   | 4: ICONf1 alone at 2u/8u | pulse; channel at fast; tail, 16 samples | 17.63..22.56 mV/fC; 23.12 at 0.5 fC, fast; gain sigma 3.97 / 3.22%, undershoot 0.03..1.23%, 4 of 32 over 1% |
+
+   Cause: four times the gate area at the same idle slows these poles four to six times.
+   Lag in a feedback ICON (ICONf1, ICONf2, ICONk, ICONf3) raises the gain, more at fast
+   and 85 C, so the corners spread; in an input ICON (ICONin2, ICONin3) it delays the
+   peak. Split on the core bench at tt and fast: ICONf2's, ICONk's and ICONf3's units at
+   2u/16u +11% at tt, 85 C; ICONf1's +5.6%; ICONin2's and ICONin3's +1.5% and the peak
+   0.73 us later. For a unit mirror sigma^2 x tau goes as 1/(I x Vov): area buys sigma at
+   tau ~ 1/sigma^2, stronger inversion at tau ~ 1/sigma, and only the idle current buys
+   both. The review's estimate of the cost (about 0.2 us on ICONf1's mirrored side)
+   was low by that factor.
+
+38. **Larger units with raised idles: the fifth attempt (not kept).** Scratch copies of
+   commit 95fd3bd, whose netlists it holds; the whole `signoff run` of signoff/dulfe.toml
+   on it ("run 95fd3bd"):
+   - ICONin2 and ICONin3: M2 arrays and output units 2u/16u, their mirrored sides at 100 nA
+     a unit (four times). Their 10:3 ratio spreads 0.48% sigma over 100..355 nA a unit,
+     against 2.0% (tools/mirror_mc.py). Their lag delayed the peak 0.24..0.36 us (at 150 nA
+     0.19..0.28 us) and moved the gain under 0.6% (core bench).
+   - ICONf2, ICONk and ICONf3 kept 2u/4u units, so that their lag would not raise the
+     gain, and their idles rose in step (200, 100, 300 nA a unit) so that SUM2 and SUM3
+     still balance. All five ICONs at 2u/16u with four and six times the idles still
+     raised the gain 3.8..7.2% and 2.7..3.8%.
+   - ICONf1: 2u/12u at 30 nA a unit (0.94% sigma against 2.8%), the gain within 0.7..1.7%
+     of the first cut's (2u/8u at 20 nA: 0.3..0.7%; 2u/16u at 20, 40, 60, 80 nA:
+     2.1..4.7, 1.2..2.8, 0.7..1.9, 0.5..1.3%). The BLH's pedestal took a second unit (41.6
+     nA); with 20 nA and one unit a tail sample ended its wake-up with V1 17 mV above VR1.
+   - V1's rest spread grew with the idles on SUM2 and SUM3 (-5..11 mV over 16 samples with
+     the first cut's idles, -9..17 mV at six times), past the start check's 15 mV; the
+     check was moved to 30 mV, half of ICONf1's new range above VR1 (62 mV).
+   - The larger idles moved the nominal undershoot up (tt: 0.17 / 0.27% of 1 V at -40 / 85
+     C before, 0.35 / 0.53% after). ICONf1's R centred it: 3 and 6% longer gave 0.24 and
+     0.03% at 85 C, 3 and 6% shorter 0.76 and 0.98%; kept 9.5% longer (l=413u), ICONin2's
+     R 13% longer to give the gain back, and C 4 units of 17.2u (1.78 pF) for the
+     peaking time (slow, 85 C had reached 7.59 us).
+   - ENC: at six times the idles it reached 319 e- at slow, 85 C (first cut 245): the BLH's
+     psl diode, copied twice into SUM1, 103 e-, and the ICON outputs after S1 (ICONf2's
+     PMOS output 76 e-). A 10 pF filter on psl took it to 296 e-, four times the idles to
+     280 e-.
+
+   Run 95fd3bd met most rows: function 17.38..22.55 mV/fC, gain 17.57..22.47, peaking time
+   4.74..7.18 us, nonlinearity 0.08..0.21%, ENC 205..280 e- in the 7 of 9 runs that
+   gave a figure, power 0.733 mW; on the lock's
+   draws the gain spread fell to 1.57% sigma at -40 C and 1.25% at 85 C (3.4..5.5% before)
+   and the undershoot to 0.010..0.459% of 1 V, none over 0.75%. Two rows failed, and it
+   was not kept (the run was stopped before its loops bench at slow had ended):
+   - leakage_gain at fast, -40 C: the 50 fC gain at 10 nA 5.8% over that at 10 pA (22.71
+     against 21.47 mV/fC; the first cut 1.67%, 21.57 against 21.21). The psl filter is not
+     the cause (the same 5.8% without it); the cause is not found yet.
+   - csa_stability at slow, loop_stability at fast and enc at fast, 85 C and at slow, -40 C
+     gave no figure: Newton's point from the woken state landed with VBL down (OUT 675 mV
+     below VBL in the loops bench at fast). A transient operating point from the same
+     state, from .nodeset or from .ic, landed 2.2 V off.
+
+39. **Where the matched ratios stand (open).** The design is back at the first cut's
+   sizes (commit f12d5d8's netlists; the ratios' errors now stand beside their output
+   units) and gain_spread, the project's row on the tail bench's 50 fC gain, records the
+   spread in every run. On this tree (the README's "tail run") it is 4.36% sigma at -40 C
+   and 3.52% at 85 C on the lock's draws, 2.58 and 2.13% with `--seed 2`; the undershoot
+   0.008..1.320% (5 of 32 over 1%) and 0.007..1.157% (3 over 1%). Five attempts are
+   recorded (items 37 and 38). The fifth shows that
+   the spread can reach about 1.3..1.6% sigma with the idles raised, at the cost of ENC
+   (280 of 300 e-) and of two open failures: the high-leakage gain at fast, -40 C and the
+   small-signal benches' Newton point. Next: find the leakage case's cause with the
+   fifth attempt's netlists, give the small-signal benches a start that does not depend
+   on Newton's landing, and weigh ICONf1 at 2u/16u with its idle returned by a quieter
+   source than the pedestal.
+
 ## Front end (csa, sf_buffer, reset_pz)
 
 Load PMOS in triode at first (cascode too narrow); CSA loop uncompensated

@@ -105,9 +105,8 @@ No term follows the leakage. T_BLH ~ cap_cmim * (Rd + 2/gm): Rd (rppd) and 2/gm
 offsets rppd*cap_cmim falling (fast, 85 C) and the reverse at slow, -40 C.
 The output is linear in VH: I_sink = (I_fy + (VH - VBL)/(n*R2)) / 8 (I_fy = 125 nA),
 from 0 at the floor (VH about 60 mV below VBL) to about 260 nA; a PMOS pedestal of
-41.6 nA (two units) is sourced into SUM1. Budget (sigma of the offset at V1 2 mV, 1 nA
-at SUM1 in the first cut; ICONf1's idle is now 30 nA, design notes item 38):
-  pedestal 41.6 nA >= ICONf1's idle 30 nA + 4 sigma of idle spread and offset
+20.8 nA is sourced into SUM1. Budget (sigma of the offset at V1 2 mV, 1 nA at SUM1):
+  pedestal 20.8 nA >= ICONf1's idle 10 nA + 4 sigma of idle spread and offset (6 nA)
   sink 260 nA >= N x 10 nA (190 nA) + pedestal + 4 sigma
 
 Wake-up: while ENB is high VH is preset to about the middle of its span (one

@@ -58,9 +58,9 @@ gate).
 - Not yet run: loops at ss/ff, the temperature crossings, seven-charge
   linearity, mismatch, noise (VBL's noise reaches S2/S3 and, through VR1,
   S1's ICONs), the 10 pA and 10 nA leakage cases.
-- ICONf1 stays on only while V1 is less than I0a x R above VR1 (62 mV with
-  the 0.3 uA idle of design notes item 38; 20 mV in the first cut); its idle
-  is the difference of a 0.55 uA source and a 0.25 uA sink.
+- ICONf1 stays on only while V1 is less than about 10 mV above VR1 (its
+  idle current times Req); its idle is the difference of a 0.30 uA source
+  and a 0.25 uA sink, sensitive to mismatch.
 
 ## spice/shaper_core.sp: the block in short (moved from the netlist's opening comment)
 
@@ -72,29 +72,21 @@ Pole set (all three stages share tau = Req*C):
   unit resistor segment: rppd w=0.5u l=377u (about 196 kohm)
   ICONs after S1: one-sided (icon_pair), R = 1 segment, 10 M2 units on the
     mirrored side, each output unit copies 1/10 of it: Req = 10*R
-  ICONf1: R = 1.095 segment (l=413u), one-sided, 10 M2 units : 1 output
-    unit: Req = 10*R, tau1 9.5% over tau2 and tau3 (centres the undershoot)
-  C = 4 cap_cmim units 17.2u x 17.2u = 1.78 pF
-  Gains by unit counts: ICONin2/ICONin3 have 3 output units: A3 = 3, and
-  A2 = 3 x 377/427 = 2.65 (ICONin2's R l=427u sets the gain back);
+  ICONf1: R = 1 segment, one-sided, 10 M2 units : 1 output unit: Req = 10*R
+  C = 4 cap_cmim units 17.8u x 17.8u = 1.90 pF
+  Gains by unit counts: ICONin2/ICONin3 have 3 output units: A2 = A3 = 3;
   ICONk has R = 3 segments: k = A3/3 = 1.0.
-  Matched units (design notes items 36..38): ICONf1's M2a and output 2u/12u,
-  ICONin2's and ICONin3's M2 and output units 2u/16u, all others 2u/4u.
   Impulse response exp(-t/tau)*(1-cos(t/tau)), tp = 1.571 tau,
-  peak factor 0.2079: gain = (20/C)*A2*A3*0.2079 = 19.7 mV per detector fC
-  in the first cut (C = 1.90 pF, A2 = 3); C = 1.78 pF, A2 = 2.65 and the
-  longer tau1 give the same within 1% (pulse bench, design notes item 38).
+  peak factor 0.2079: gain = (20/C)*9*0.2079 = 19.7 mV per detector fC.
 Signs: ICONf1..3, ICONin2, ICONk are "+" (resistor-like), ICONin3 is "-"
 (it sinks for V2 rising), so OUT rises.
 One-sided (AR3): each ICON's output conducts in its signal's direction only,
-from an idle of 100..300 nA (four times the first cut's 25..75, so that the
-larger matched units lag no more than before): V1 only falls, OUT only rises,
-V2 rises with a reverse lobe of 4..5%. The idles cancel at each node: on SUM2
-ICONf2 (200) + ICONk (100) source what ICONin2 (3 x 100) sinks; on SUM3 ICONf3
-(300) what ICONin3 (3 x 100) sinks. Range against the signal before a cell cuts
-off: idle x Req, four times the first cut's 49 mV (V1 up, V2 down for ICONin3),
-98 mV (V2 down, ICONf2) and 147 mV (OUT down). ICONf1 idles at 30 nA a unit
-(range 62 mV above VR1).
+from an idle of 25..75 nA: V1 only falls, OUT only rises, V2 rises with a
+reverse lobe of 4..5%. The idles cancel at each node: on SUM2 ICONf2 (50) +
+ICONk (25) source what ICONin2 (3 x 25) sinks; on SUM3 ICONf3 (75) what
+ICONin3 (3 x 25) sinks. Range against the signal before a cell cuts off:
+idle x Req = 49 mV (V1 up, V2 down for ICONin3), 98 mV (V2 down, ICONf2),
+147 mV (OUT down).
 
 Ports: SUM1..SUM3 virtual grounds, V1 V2 OUT stage outputs, VBL baseline
 reference (gate loads), VSR reference of A1 (made here), IBICON 1 uA sunk
@@ -104,6 +96,5 @@ one one-sided ICON pair: two flipped voltage followers X (gate IN) and XR
 (gate REF), R between their sources XA/XB; DA/DB gates of the M2 arrays.
 Side currents: M2a = I0a - IR, M2b = I0b + IR, IR = (IN - REF)/R.
 na, nb: 0.25 uA fingers of each side's X source (Ib = 0.25 uA + I0). The
-mirrored side gets 5..13 fingers (I0 = 1.0..3.0 uA: idle 100..300 nA at
-each 1/10 output unit); the other side I0 >= the largest |IR|. la, lb: the
-M2 units' length on each side (the mirrored side's matches its outputs).
+mirrored side gets 2..4 fingers (I0 = 0.25..0.75 uA: idle 25..75 nA at
+each 1/10 output unit); the other side I0 >= the largest |IR|.
