@@ -236,7 +236,7 @@ items 27 to 35, has the detail.
      - moderate
      - no failed Newton or source stepping at the EN-low point, the wake-up's last 19 ms with 10 us steps, no Newton point for the transient rows; the step hold stays (design notes, item 33); no corner, temperature or sample dropped
      - the whole run's time in the README, from the CI log
-     - CI b1f49a0: 21.2 minutes for the whole job, both configurations included (aim 30); start 87% of the CPU seconds: met
+     - CI b1f49a0: 21.2 minutes for the whole job, both configurations included (aim 30); start 87% of the CPU seconds: met then; CI 94cec4f, the same netlists, 34.7 minutes with 1.7 times the CPU seconds for the same decks (design notes item 40): open, the time is the machine's that hour, not watched by any row
    * - DR24
      - the first step's pending rows would fail the run
      - with layout = "", drc, lvs, pex and lef are N/A, and a pending row on any of them fails

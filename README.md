@@ -131,6 +131,10 @@ design review's timing); design-notes items 33 and 35 say what moved.
 | startup, 20 ms from EN low (settled within 10 mV) | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 0.2 / 0.5 mV, fast 3.8 / 3.7 mV | CI b1f49a0 | met |
 | model_agreement (<= 3%) | the model is not built | - | open |
 
+A clean-clone `.ci/run` of commit 94cec4f (the same netlists, the tail bench printing the
+50 fC gain too) was green with the same figures to the digit, in 34.7 minutes: its runs
+took 1.7 times the CPU seconds of CI b1f49a0 for the same decks (design notes item 40).
+
 "Tail run" is the tail bench alone (`signoff sim signoff/dulfe.toml tail`, then again with
 `--seed 2`) on a scratch copy of this tree on 2026-12-25; on the lock's draws it gives the
 undershoot and baseline figures of CI b1f49a0 to the digit, as the netlists are the same.

@@ -523,7 +523,11 @@ now prevents it:
    was not kept (the run was stopped before its loops bench at slow had ended):
    - leakage_gain at fast, -40 C: the 50 fC gain at 10 nA 5.8% over that at 10 pA (22.71
      against 21.47 mV/fC; the first cut 1.67%, 21.57 against 21.21). The psl filter is not
-     the cause (the same 5.8% without it); the cause is not found yet.
+     the cause (the same 5.8% without it). The S2/S3 part is: with ICONin2, ICONin3 and
+     their partners back at the first cut's units and idles (ICONf1's change kept) the
+     bench gave 1.08%; with ICONf1 back instead (the S2/S3 part kept) 8.4% (leakage bench,
+     fast, -40 C, on scratch copies of 95fd3bd). Which of the S2/S3 ICONs, and why only at
+     10 nA and 50 fC, is not found yet.
    - csa_stability at slow, loop_stability at fast and enc at fast, 85 C and at slow, -40 C
      gave no figure: Newton's point from the woken state landed with VBL down (OUT 675 mV
      below VBL in the loops bench at fast). A transient operating point from the same
@@ -535,13 +539,21 @@ now prevents it:
    spread in every run. On this tree (the README's "tail run") it is 4.36% sigma at -40 C
    and 3.52% at 85 C on the lock's draws, 2.58 and 2.13% with `--seed 2`; the undershoot
    0.008..1.320% (5 of 32 over 1%) and 0.007..1.157% (3 over 1%). Five attempts are
-   recorded (items 37 and 38). The fifth shows that
-   the spread can reach about 1.3..1.6% sigma with the idles raised, at the cost of ENC
-   (280 of 300 e-) and of two open failures: the high-leakage gain at fast, -40 C and the
-   small-signal benches' Newton point. Next: find the leakage case's cause with the
-   fifth attempt's netlists, give the small-signal benches a start that does not depend
-   on Newton's landing, and weigh ICONf1 at 2u/16u with its idle returned by a quieter
-   source than the pedestal.
+   recorded (items 37 and 38). The fifth shows that the spread can reach about 1.3..1.6%
+   sigma with the idles raised, at the cost of ENC (280 of 300 e-) and of two open
+   failures: the high-leakage gain at fast, -40 C, and the small-signal benches' Newton
+   point (4 of their 15 runs). Next: find the leakage case's cause in the S2/S3 part of
+   the fifth attempt, give the small-signal benches a start that does not depend on where
+   Newton lands, and weigh ICONf1 at 2u/16u with its idle returned by a quieter source
+   than the pedestal.
+
+40. **The whole run took 35 minutes on the same netlists (measured).** `.ci/run` on a clean
+   clone of commit 94cec4f (empty HOME, read-only shared/ beside it) was green and gave the
+   figures of CI b1f49a0 to the digit, but took 34.7 minutes: the spec 1940 s, its planted
+   fault 113 s. Its 78 runs used 13821 CPU seconds against 8114, 1.7 times as many for the
+   same decks (tools/cpu_share.py; the start's share 87% in both): the same work took
+   more CPU time that hour, with nothing else of this project running beside it. Every
+   run stayed inside its bench's time-out (loops at slow, the longest, 565 s of 30 minutes).
 
 ## Front end (csa, sf_buffer, reset_pz)
 
