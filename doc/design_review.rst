@@ -328,3 +328,25 @@ docs/design-notes.md, items 36 to 39, has the detail.
      - judged on the lock's draws and on seed 2
      - seed 2's record in the design notes and the README
      - met: both draws recorded (tail run); they differ by 1.4..1.8 points of sigma, as 16 samples may
+
+Channel use and large signals (DR34, DR35)
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 20 7 20 18 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - status now
+   * - DR35
+     - OUT's load and EN at power-up unstated
+     - 10 pF on OUT; EN high while VDD rises
+     - moderate
+     - limits stated in docs/ports.md and the README
+     - none; no bench runs either case
+     - stated, not simulated

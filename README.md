@@ -7,8 +7,9 @@ long-channel PMOS continuous reset with mirrored pole-zero cancellation, an
 ICON shaper (current mirrors demagnify the current through on-chip rppd
 resistors, so microsecond time constants come from small R and C) and a
 baseline holder turn 0.5 to 50 fC from a silicon photodiode (5 pF, 10 pA to
-10 nA of leakage) into a positive pulse of 20 mV/fC on a 0.9 V baseline. A bias
-network fed by one 5 uA reference current sets every current; EN is the only
+10 nA of leakage) into a positive pulse of 20 mV/fC on a 0.9 V baseline. OUT drives
+at most 2 pF (column bus and peak-detect input); the loops' margins are shown at 2 pF.
+A bias network fed by one 5 uA reference current sets every current; EN is the only
 control pin.
 
 This is the second cut: every block is hand-written transistor-level SPICE,
@@ -128,7 +129,7 @@ design review's timing); design-notes items 33 and 35 say what moved.
 | power, tt (<= 1.0 mW) | 0.696 mW; standby 23.6 uA at the EN-low point | CI b1f49a0 | met |
 | csa_stability (>= 45 degrees) | tt 74.3 at 4.77 MHz, slow 73.0 at 5.56 MHz, fast 75.0 at 4.02 MHz | CI b1f49a0 | met |
 | loop_stability (>= 45 degrees), 10 pA, 100 pA, 10 nA | A1 58.3..60.4, A2 89.2..104.0, A3 54.0..66.0, BLH 86.7..88.0 degrees at tt, slow, fast | CI b1f49a0 | met |
-| startup, 20 ms from EN low (settled within 10 mV) | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 0.2 / 0.5 mV, fast 3.8 / 3.7 mV | CI b1f49a0 | met |
+| startup, 20 ms from EN low (settled within 10 mV). EN must be held low while VDD rises and until VDD is within its range; the start-up figure is for EN rising from the EN-low state. With EN high during power-up the hold node is never preset, and the output baseline fails to settle within 20 ms. | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 0.2 / 0.5 mV, fast 3.8 / 3.7 mV | CI b1f49a0 | met |
 | model_agreement (<= 3%) | the model is not built | - | open |
 
 A clean-clone `.ci/run` of commit 94cec4f (the same netlists, the tail bench printing the

@@ -3,11 +3,18 @@
 Every leaf block is one `.subckt` in one file under spice/. The parents
 (spice/shaper.sp, spice/dulfe.sp) hold only instances and estimated wire loads.
 
-## Polarity and levels
+## Channel ports
 
-- IN: detector node (photodiode cathode, 5 pF). Leakage 10 pA..10 nA and the signal
-  charge are both conventional current flowing OUT of IN. CSAOUT and OUT rise.
-- VDD 3.0..3.6 V, VSS 0 V, -40..85 C.
+| pin | kind | notes |
+|---|---|---|
+| IN | input | detector node (photodiode cathode, 5 pF). Leakage 10 pA..10 nA and the signal charge are both conventional current flowing out of IN. CSAOUT and OUT rise. |
+| OUT | output | positive pulse of 20 mV/fC on VBL. OUT drives at most 2 pF (column bus and peak-detect input); the loops' margins are shown at 2 pF. |
+| EN | input | high = enabled, VDD level; the only control pin |
+| IREF | input | 5 uA sunk from the pin by the reference generator's output stage |
+| VDD, VSS | supply | 3.0..3.6 V and 0 V, -40..85 C |
+
+## Bias interface
+
 - Bias currents IB* (all but IBCSA): each is a current that the bias block SINKS
   from the pin (an NMOS mirror output drain in bias.sp). The consuming block puts a
   diode-connected PMOS (source at VDD) on the pin and mirrors from it.
@@ -47,6 +54,12 @@ Every leaf block is one `.subckt` in one file under spice/. The parents
 ```
 
 The inner ports of shaper_core and shaper_amp are the shaper's own.
+
+## Power-up
+
+EN must be held low while VDD rises and until VDD is within its range; the start-up
+figure is for EN rising from the EN-low state. With EN high during power-up the hold
+node is never preset, and the output baseline fails to settle within 20 ms.
 
 ## Power-down state (EN low)
 
