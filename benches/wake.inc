@@ -14,6 +14,12 @@ ven en_drv 0 pwl(0 {vdd*en0} 10u {vdd*en0} {10u+1n} {vdd})
 vstep tstep 0 pulse(0 1 {10u+1n+en0} 1n 1n 49n 100n 100)
 rstep tstep 0 1meg
 
+* SECOND PART HOLD: edges every 2 us for the first 300 us of the slow part only. An inner
+* net of the BLH's VBL-side stack (mb3_8) can end the fast part at 0 V and come up here;
+* with 10 us steps that stopped 1 of 32 tail runs with 'timestep too small' (design notes)
+vhold thold 0 pulse(0 1 {1n+(1-en0)+(1-tq)} 0.2u 0.2u 0.8u 2u 150)
+rhold thold 0 1meg
+
 .control
 echo "cpu: start begins"
 rusage totalcputime

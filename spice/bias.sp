@@ -83,16 +83,18 @@ xmg16 g15 nl VSS VSS sg13_hv_nmos w=2u l=4u ng=1     ; 16/16 -> 1 nA out of VGFR
 * VGF replica: exactly one Mf unit, source and bulk at VCR, gate = drain = VGF
 xmrep VGFR VGFR VCR VCR sg13_hv_pmos w=34u l=10u ng=4 ; replica of one Mf unit (reset_pz), at 1 nA
 xcgf  VGFR VSS cap_cmim w=10u l=10u                  ; 150 fF on the replica node
-* VGF buffer: a 1 uA five-transistor OTA in unity gain, always on. The 1 nA replica
-* node alone cannot hold VGF: the 21 Mf/Mz gates couple about 11 pF of CSAOUT's
-* steps onto it, and any nA of junction or gate current moves it (with it, the
-* channel's DC point latched with VGF at 1.9 V). The buffer's offset (a few mV)
-* moves CSAOUT by as much; VGF's noise reaches Mf and Mz alike and cancels at SUM1.
-xmvt  vt   IREF VDD VDD sg13_hv_pmos w=20u l=4u ng=10 ; 10 UP, 10 uA tail: fast against 11 pF of gates
-xmv1  vd1  VGFR vt  vt  sg13_hv_pmos w=50u l=2u ng=10 ; input pair, replica side; weak inversion
-xmv2  VGF  VGF  vt  vt  sg13_hv_pmos w=50u l=2u ng=10 ; input pair, output side (unity gain)
-xmvl1 vd1  vd1  VSS VSS sg13_hv_nmos w=10u l=4u ng=5  ; 5 UN mirror diode
-xmvl2 VGF  vd1  VSS VSS sg13_hv_nmos w=10u l=4u ng=5  ; 5 UN mirror output, sinks and sources 5 uA
+* VGF buffer: a five-transistor OTA in unity gain, always on. The 1 nA replica node
+* alone cannot hold VGF: the 21 Mf/Mz gates couple about 11 pF of CSAOUT's steps onto
+* it, and any nA of junction or gate current moves it (with it, the channel's DC point
+* latched with VGF at 1.9 V). The buffer's offset (a few mV) moves CSAOUT by as much;
+* VGF's noise reaches Mf and Mz alike and cancels at SUM1. The tail sets the slew of
+* VGF's return after a charge's kick, and so how fast Mf's Vsg rises: at 10 uA Mf's
+* burst outran CSAOUT's follower at 50 fC and 10 nA; at 1 uA the reset rang.
+xmvt  vt   IREF VDD VDD sg13_hv_pmos w=10u l=4u ng=5  ; 5 UP, 5 uA tail: VGF's return slew
+xmv1  vd1  VGFR vt  vt  sg13_hv_pmos w=25u l=2u ng=5  ; input pair, replica side; weak inversion
+xmv2  VGF  VGF  vt  vt  sg13_hv_pmos w=25u l=2u ng=5  ; input pair, output side (unity gain)
+xmvl1 vd1  vd1  VSS VSS sg13_hv_nmos w=6u l=4u ng=3   ; 3 UN mirror diode
+xmvl2 VGF  vd1  VSS VSS sg13_hv_nmos w=6u l=4u ng=3   ; 3 UN mirror output
 
 * ---- EN-gated branch: NMOS bias diode for the IB* sinks ---------------------
 xmp1  d1   IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; UP, 1 uA copy of IREF/5
