@@ -172,7 +172,7 @@ signoff/dulfe.toml` on commit 491dc7c (2026-12-24), and "CI b1f49a0" the clean-c
      - gain against leakage
      - 4.2% at fast, 85 C
      - serious
-     - CSA compensation 0.34 pF; VGF buffer at 10 uA (the reset rang at 150 kHz)
+     - CSA compensation 0.34 pF; a VGF buffer fast enough to damp the reset (at 1 uA it rang at 150 kHz; 10 uA, then 5 uA since DR34)
      - leakage row at every corner
      - run 491dc7c: 0.01..1.67% at every corner and both temperatures: met
    * - AR7
@@ -332,6 +332,9 @@ docs/design-notes.md, items 36 to 39, has the detail.
 Channel use and large signals (DR34, DR35)
 ------------------------------------------
 
+"Run 5082d30" is the whole `signoff run signoff/dulfe.toml` on commit 5082d30 that the
+README's results table quotes; docs/design-notes.md, items 41 and 42, has the detail.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 20 20 7 20 18 20
@@ -343,6 +346,13 @@ Channel use and large signals (DR34, DR35)
      - fix, or reason for none
      - test or run that covers it
      - status now
+   * - DR34
+     - the reset over-discharged at 10 nA
+     - fast, -40 C, 50 fC at 10 nA: peak at 4.494 us
+     - serious
+     - VGF buffer tail 5 uA: slower return, smaller Mf burst
+     - peaking_time_leakage, every corner, both temperatures
+     - met: 4.66..7.21 us (run 5082d30)
    * - DR35
      - OUT's load and EN at power-up unstated
      - 10 pF on OUT; EN high while VDD rises

@@ -88,8 +88,9 @@ xcgf  VGFR VSS cap_cmim w=10u l=10u                  ; 150 fF on the replica nod
 * it, and any nA of junction or gate current moves it (with it, the channel's DC point
 * latched with VGF at 1.9 V). The buffer's offset (a few mV) moves CSAOUT by as much;
 * VGF's noise reaches Mf and Mz alike and cancels at SUM1. The tail sets the slew of
-* VGF's return after a charge's kick, and so how fast Mf's Vsg rises: at 10 uA Mf's
-* burst outran CSAOUT's follower at 50 fC and 10 nA; at 1 uA the reset rang.
+* VGF's return after a charge's kick, so how fast Mf's Vsg rises: 5 uA keeps Mf's burst
+* at 50 fC and 10 nA within what CSAOUT's follower can follow, and still damps the
+* reset at 10 nA (design notes, item 41).
 xmvt  vt   IREF VDD VDD sg13_hv_pmos w=10u l=4u ng=5  ; 5 UP, 5 uA tail: VGF's return slew
 xmv1  vd1  VGFR vt  vt  sg13_hv_pmos w=25u l=2u ng=5  ; input pair, replica side; weak inversion
 xmv2  VGF  VGF  vt  vt  sg13_hv_pmos w=25u l=2u ng=5  ; input pair, output side (unity gain)

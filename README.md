@@ -41,7 +41,7 @@ open (the undershoot under mismatch, the drawn core, the model) is listed in
    | blh: OUT against VBL, hold capacitor, linear two-way V-to-I into SUM1 <------+
    +------------------------------------------------------------------------------+
  [bias] IREF -> mirrors -> IB* currents, filtered CSA load gate (IBCSA), VBL (filtered),
-        VCR, VGF (10 uA buffer of a replica of one Mf unit)
+        VCR, VGF (5 uA buffer of a replica of one Mf unit)
         EN low: every IB* off, load gates at VDD, VBL, VGF and VCR stay on, CSAOUT and IN
         held at VCR, VH preset mid-span, OUT at VSS
 ```
@@ -98,7 +98,11 @@ the last sign-off and the share of its runs' start); `make layout`, `make lvs` a
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). "CI b1f49a0" is `.ci/run`
+Every figure below is from the schematic (no block is drawn yet). "Run 5082d30" is `signoff
+run signoff/dulfe.toml` on commit 5082d30 (VGF buffer tail 5 uA, the wake-up's second part
+hold) on 2026-12-25, in the work tree: SIGNOFF OPEN, 33.8 minutes on 8 cores (the spec
+1924 s, the planted fault 104 s, caught). signoff/shaper_core.toml was not run again, as
+the core's netlist and bench did not change. "CI b1f49a0" is `.ci/run`
 on a clean clone of commit b1f49a0 on 2026-12-25, with an empty HOME and a read-only copy
 of shared/ beside it: green, 21.2 minutes on 8 cores for the whole job (pytest, then
 `signoff run` of signoff/dulfe.toml, 1178 s for its spec and 69 s for the planted fault,
@@ -114,39 +118,39 @@ design review's timing); design-notes items 33 and 35 say what moved.
 
 | row (limit) | result | run | status |
 |---|---|---|---|
-| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.80, 19.55, 19.17 mV/fC | CI b1f49a0 | met |
-| function: same, every corner | slow (-40 C) 17.61, 17.49, 17.28; fast (85 C) 22.49, 22.19, 21.57 mV/fC | CI b1f49a0 | met |
-| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 19.32 / 19.78; slow 17.49 / 17.85; fast 21.60 / 22.17 | CI b1f49a0 | met |
-| peaking_time (4.5..7.5 us) | tt 5.80 / 5.98; slow 7.01 / 7.21; fast 4.72 / 4.87 | CI b1f49a0 | met |
+| function_tt: gain at 0.5, 5, 50 fC, tt (17..23 mV/fC) | 19.80, 19.55, 19.18 mV/fC | run 5082d30 | met |
+| function: same, every corner | slow (-40 C) 17.61, 17.49, 17.28; fast (85 C) 22.49, 22.19, 21.59 mV/fC | run 5082d30 | met |
+| gain: 5 fC, -40 and 85 C (17..23 mV/fC) | tt 19.32 / 19.78; slow 17.49 / 17.85; fast 21.60 / 22.17 | run 5082d30 | met |
+| peaking_time (4.5..7.5 us), 5 fC at 100 pA (pulse bench); beside it 50 fC at 10 nA (leakage bench) | 5 fC: tt 5.80 / 5.98, slow 7.01 / 7.22, fast 4.72 / 4.87; 50 fC at 10 nA: tt 5.75 / 5.91, slow 6.96 / 7.15, fast 4.66 / 4.79 | run 5082d30 | met |
+| peaking_time_leakage, the project's row: 5 and 50 fC at 10 pA and 10 nA (4.5..7.5 us) | 4.66..7.21 us; worst fast, -40 C, 50 fC at 10 nA (4.494 us with the 10 uA VGF buffer) | run 5082d30 | met |
 | core_peaking_time, shaper core alone (4.5..7.5 us; judged extracted) | tt 5.78 / 5.94; slow 6.98 / 7.17; fast 4.69 / 4.83 | CI b1f49a0 | met on the schematic; the core is not drawn |
-| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.094..0.197% (worst fast, 85 C); stretch 0.3% met | CI b1f49a0 | met on the schematic; the extracted core is not drawn |
-| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 198 / 214 / 227, slow 218 / 233 / 245, fast 181 / 197 / 212 e-; stretch 200 e- missed | CI b1f49a0 | met on the schematic; the extracted core is not drawn |
-| undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: all 32 samples measured, 0.008..1.320%, 5 over 1% (samples 4 and 11 at both temperatures, sample 2 at 85 C) | CI b1f49a0 | open |
-| undershoot, second draw (seed 2) | 0.007..1.157%, 3 over 1% | tail run | open |
-| gain_spread, the project's stretch row: sigma/mean of the 50 fC gain, 16 samples (<= 1.5%) | lock's draws 4.36% at -40 C, 3.52% at 85 C; seed 2 2.58 / 2.13% | tail run | open (stretch) |
-| baseline_30us, 16 samples (<= 1%) | all 32 samples, 0.059..0.297% | CI b1f49a0 | met |
-| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC at -40 / 85 C: tt 0.55 / 0.07, 0.65 / 0.13; slow 0.45 / 0.13, 0.54 / 0.23; fast 0.68 / 1.67, 0.73 / 0.01% | CI b1f49a0 | met |
-| power, tt (<= 1.0 mW) | 0.696 mW; standby 23.6 uA at the EN-low point | CI b1f49a0 | met |
-| csa_stability (>= 45 degrees) | tt 74.3 at 4.77 MHz, slow 73.0 at 5.56 MHz, fast 75.0 at 4.02 MHz | CI b1f49a0 | met |
-| loop_stability (>= 45 degrees), 10 pA, 100 pA, 10 nA | A1 58.3..60.4, A2 89.2..104.0, A3 54.0..66.0, BLH 86.7..88.0 degrees at tt, slow, fast | CI b1f49a0 | met |
-| startup, 20 ms from EN low (settled within 10 mV). EN must be held low while VDD rises and until VDD is within its range; the start-up figure is for EN rising from the EN-low state. With EN high during power-up the hold node is never preset, and the output baseline fails to settle within 20 ms. | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 0.2 / 0.5 mV, fast 3.8 / 3.7 mV | CI b1f49a0 | met |
+| nonlinearity, seven charges (<= 1% of 1 V; judged extracted) | 0.087..0.176% (worst fast, 85 C); stretch 0.3% met | run 5082d30 | met on the schematic; the extracted core is not drawn |
+| enc, 5 pF, 100 pA (<= 300 e-, estimate from .noise; judged extracted) | -40 / 27 / 85 C: tt 198 / 214 / 227, slow 218 / 233 / 245, fast 181 / 197 / 212 e-; stretch 200 e- missed | run 5082d30 | met on the schematic; the extracted core is not drawn |
+| undershoot after 50 fC, 16 samples (<= 1%) | tt, -40 and 85 C: all 32 samples measured, 0.009..1.314%, 5 over 1% (samples 4 and 11 at both temperatures, sample 2 at 85 C) | run 5082d30 | open |
+| undershoot, second draw (seed 2) | 0.007..1.153%, 3 over 1% | tail run | open |
+| gain_spread, the project's stretch row: sigma/mean of the 50 fC gain, 16 samples (<= 1.5%) | lock's draws 4.36% at -40 C, 3.52% at 85 C (run 5082d30); seed 2 2.58 / 2.13% (tail run) | run 5082d30, tail run | open (stretch) |
+| baseline_30us, 16 samples (<= 1%) | all 32 samples, 0.062..0.296% | run 5082d30 | met |
+| leakage_gain, 10 pA to 10 nA (<= 3%) | 5 / 50 fC at -40 / 85 C: tt 0.58 / 0.01, 0.65 / 0.22; slow 0.45 / 0.21, 0.55 / 0.27; fast 0.67 / 0.31, 0.74 / 0.30% | run 5082d30 | met |
+| power, tt (<= 1.0 mW) | 0.680 mW; standby 18.6 uA at the EN-low point | run 5082d30 | met |
+| csa_stability (>= 45 degrees) | tt 74.1 at 5.06 MHz, slow 72.7 at 5.93 MHz, fast 74.6 at 4.27 MHz | run 5082d30 | met |
+| loop_stability (>= 45 degrees), 10 pA, 100 pA, 10 nA | A1 58.2..60.3, A2 89.2..104.0, A3 54.0..66.0, BLH 86.7..88.0 degrees at tt, slow, fast | run 5082d30 | met |
+| startup, 20 ms from EN low (settled within 10 mV). EN must be held low while VDD rises and until VDD is within its range; the start-up figure is for EN rising from the EN-low state. With EN high during power-up the hold node is never preset, and the output baseline fails to settle within 20 ms. | 10 pA / 10 nA: tt 4.2 / 4.1 mV, slow 0.2 / 0.5 mV, fast 3.8 / 3.7 mV | run 5082d30 | met |
 | model_agreement (<= 3%) | the model is not built | - | open |
 
 A clean-clone `.ci/run` of commit 94cec4f (the same netlists, the tail bench printing the
 50 fC gain too) was green with the same figures to the digit, in 34.7 minutes: its runs
 took 1.7 times the CPU seconds of CI b1f49a0 for the same decks (design notes item 40).
 
-"Tail run" is the tail bench alone (`signoff sim signoff/dulfe.toml tail`, then again with
-`--seed 2`) on a scratch copy of this tree on 2026-12-25; on the lock's draws it gives the
-undershoot and baseline figures of CI b1f49a0 to the digit, as the netlists are the same.
-The shaper's matched ratios are still the first cut's: five sizings were tried and none
-kept (docs/design-notes.md, items 36 to 39; the best reached 1.57 / 1.25% gain spread and
-0.46% undershoot but failed leakage_gain and lost Newton's point in four small-signal runs).
+"Tail run" is the tail bench alone with `--seed 2` (`signoff sim signoff/dulfe.toml tail
+--seed 2`) on this tree on 2026-12-25, all 32 samples measured. The shaper's matched
+ratios are still the first cut's: five sizings were tried and none kept
+(docs/design-notes.md, items 36 to 39; the best reached 1.57 / 1.25% gain spread and 0.46%
+undershoot but failed leakage_gain and lost Newton's point in four small-signal runs).
 
 The ENC figures now include the noise of the bench's reference mirror at IREF (about 50 e-
 in quadrature at slow, -40 C), which the ideal source before it left out. The undershoot's
-samples are not those of earlier runs: the bench's mirror and the IBBLH decoupling add
-devices, so the mismatch draws moved (DR27).
+samples are those of CI b1f49a0, as only device sizes changed since; runs before b1f49a0
+drew others, because the bench's mirror and the IBBLH decoupling added devices (DR27).
 
 The crossings of the ranges (ss and ff at 3.0 V, passives against transistors) are in
 `docs/notes/crossings.md` (commit b47de6a, before this bench start): every row held there
@@ -173,7 +177,9 @@ fails on the EN-high channel at every corner tried:
 2. EN rises with a 1 ns edge at 10 us. The first millisecond runs with 2 us steps at
    most, and a bench source with 1 ns edges every 50 ns holds the step short for 10 us
    after the edge, where the bias lines and the BLH's stacks turn on.
-3. The wake-up goes on from that state for the rest of its 20 ms with 10 us steps.
+3. The wake-up goes on from that state for the rest of its 20 ms with 10 us steps. A second
+   bench source with edges every 2 us holds the step short for its first 300 us, where an
+   inner net of the BLH's stack can still be coming up (design notes item 42).
 4. The transient benches (channel, pulse, linearity, leakage, power, tail) take their
    charges in the woken channel, as a transient from the wake-up's last state. The
    benches that need a small-signal point (noise, csa_loop, loops, and the enable

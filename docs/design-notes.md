@@ -555,6 +555,83 @@ now prevents it:
    more CPU time that hour, with nothing else of this project running beside it. Every
    run stayed inside its bench's time-out (loops at slow, the longest, 565 s of 30 minutes).
 
+### The reset at high leakage
+
+41. **The peak came 0.2 us early at 50 fC and 10 nA (fixed).** The leakage bench, which now
+   prints the peaking time of each charge at each leakage, gave 4.494 us at fast, -40 C for
+   50 fC at 10 nA (limit 4.5), against 4.70 us for 5 fC there and for 50 fC at 10 pA
+   (scratch run of the leakage bench on commit 4ec6e96). A copy of that deck at 10 nA with
+   zero-volt ammeters on Cf, Mf, the Cz units and the Mz units showed the sequence, counted
+   from the charge:
+   - 0 to 0.1 us: CSAOUT steps 350 mV and the gates' coupling lifts VGF 287 mV, so Mf's
+     Vsg barely moves.
+   - 0.1 to 0.3 us: the VGF buffer, slewing at its 10 uA tail, brings VGF back while
+     CSAOUT is still 140 mV up. Mf's Vsg rises by about that much and its current by 50
+     times, to 485 nA at 0.3 us.
+   - 0.3 to 0.5 us: to return that current through Cf, CSAOUT must fall at about 3 V/us.
+     Its follower sinks only 8 uA, so the CSA loop lost IN, which rose 1.8 mV. The charge
+     into IN through Cf and Mf reached 79 fC at 0.7 us and came back to 49 fC by 1.5 us.
+   - CSAOUT's fall dragged VGF 293 mV below its level, so Mf kept conducting after the
+     charge was gone. CSAOUT went 400 mV below its baseline and came back at the leakage
+     current, about 8 us later.
+
+   From 0.2 us on Mz's current followed Mf's within 1%, so SUM1 got N times that doublet,
+   about 570 fC early and given back within 1.5 us. That moved the peak 0.2 us early and
+   the gain by 1.7%. At 10 pA the same steps leave Mf's current a thousand times smaller. Attempts,
+   each on the same deck (fast, -40 C, 50 fC at 10 nA; 4.70 us is the 10 pA figure):
+
+   | change | peaking time | 50 fC gain |
+   |---|---|---|
+   | none (VGF buffer tail 10 uA) | 4.494 us | 21.57 mV/fC |
+   | tail 20 uA | 4.198 us | 22.83 mV/fC |
+   | tail 100 uA: VGF stiff, Mf's burst 2 uA, SUM1 up 0.5 V, Mz out of saturation | 4.753 us | 35.77 mV/fC |
+   | CSAOUT's follower sink 16 uA | 4.653 us | 21.07 mV/fC |
+   | tail 5 uA (kept) | 4.664 us | 21.28 mV/fC |
+   | tail 3 uA | 4.666 us | 21.28 mV/fC |
+   | tail 5 uA and a source helper on VGF | 4.674 us | 21.18 mV/fC |
+   | tail 3 uA and a source helper on VGF | 4.689 us | 21.22 mV/fC |
+
+   A stiffer VGF makes it worse: Vsg then rises with CSAOUT's whole step. What sets the
+   burst is how fast VGF returns after the kick, which is the buffer's slew into the
+   gates, so the tail is now 5 uA (4.664 us). By hand, its small-signal output
+   conductance (about 95 uS at -40 C) still puts VGF's pole at three to four times the
+   reset's own at 10 nA, which damps the ringing of item 13 (at 1 uA the reset rang); 3 uA
+   gave no more. The drag that remains (CSAOUT still dips about 320 mV) was stopped by a
+   source helper, an NMOS follower onto VGF whose gate held VGF's own level plus a Vgs on
+   1.4 pF, fed by a 15.6 nA diode: it sourced strongly only while VGF was below its level.
+   With a 3 uA tail it brought the case to 4.689 us and CSAOUT's dip to about 160 mV. It
+   was not kept: in the whole run of that tree two of the 32 tail wake-ups (tt, -40 C,
+   samples 3 and 4) stopped with 'timestep too small' 20 and 80 us into the wake-up's
+   second part, and both ran through with the helper's drain tied to its source and nothing
+   else changed (item 42).
+
+   With the 5 uA tail alone the leakage bench at every corner (scratch run of the netlists
+   of commit 5082d30) gave 4.663..7.213 us over both charges and leakages, and 0.01..0.74%
+   gain change (1.67% before, fast, -40 C, 50 fC). Only the tail's size changed, so the
+   mismatch draws are those of the earlier runs: in the whole run of commit 5082d30 the five
+   tail samples over 1% gave their CI b1f49a0 undershoots within 0.01 of a percent (worst
+   1.314% against 1.320%). That run met every row it met before and peaking_time_leakage
+   (4.66..7.21 us). The CSA loop's crossover rose about 6% (tt 5.06 MHz, 74.1 degrees),
+   probably as VGF now follows CSAOUT a little more there (not checked), and the standby
+   current fell by the 5 uA.
+
+42. **A BLH stack net at 0 V through the wake-up's first millisecond (open; the bench holds
+   its step).** In a whole run with the 5 uA tail and without the hold, one tail run (tt, -40 C, sample 11)
+   stopped with 'timestep too small' 60 us into the wake-up's second part, and the helper
+   tree of item 41 lost samples 3 and 4 there too. A dump of the stopped run: mb3_8, the
+   net between the BLH's VBL-side 1/1024 PMOS stack and its cascode into VH, sat at -0.03
+   V through the whole first part (it is near 0 V with EN low, as the stack carries nothing)
+   and rose 0.3 to 2.9 V within 50 us of the second part's start, which the 10 us steps
+   did not follow. Sample 10 starts the second part with mb3_8 at 3.19 V. With the 10 uA
+   tail the same sample also starts the second part at -0.03 V and happened to run
+   through. Tried on that run: 2 us steps for the whole second part, and a source with
+   edges every 2 us for its first 300 us (benches/wake.inc, second part hold); both ran
+   through, with undershoots of 1.1629 and 1.1627% (the 10 uA tree's run 1.1665%), and the
+   hold is kept as the cheaper of the two. Why the stack charges mb3_8 in the second part
+   but not in the first is not found, nor whether the BLH's VBL-side current into VH is
+   missing for that long on silicon; it is listed in signoff/pending (blh_stack_wake). With
+   the hold the whole run of commit 5082d30 measured all 32 tail samples.
+
 ## Front end (csa, sf_buffer, reset_pz)
 
 Load PMOS in triode at first (cascode too narrow); CSA loop uncompensated
